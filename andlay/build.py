@@ -8,6 +8,13 @@ import sys
 import tomllib
 
 
+def stop(message):
+    """Exit with a message and status 2; KLayout turns a SystemExit with text into status 0."""
+    print(message, file=sys.stderr)
+    sys.stderr.flush()
+    sys.exit(2)
+
+
 def load_grid(folder):
     """Grid points of every primitive: (kind, parameters) in file and point order."""
     from andlay.primitives import KINDS
@@ -15,13 +22,16 @@ def load_grid(folder):
     points = []
     files = sorted(name for name in os.listdir(folder) if name.endswith(".toml"))
     if not files:
-        raise SystemExit(f"build: no grid files in {folder}")
+        stop(f"build: no grid files in {folder}")
     for file_name in files:
-        with open(os.path.join(folder, file_name), "rb") as handle:
-            grid = tomllib.load(handle)
+        try:
+            with open(os.path.join(folder, file_name), "rb") as handle:
+                grid = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            stop(f"build: {file_name}: {error}")
         kind = grid.get("primitive")
         if kind not in KINDS:
-            raise SystemExit(f"build: {file_name}: primitive {kind!r} is not one of {sorted(KINDS)}")
+            stop(f"build: {file_name}: primitive {kind!r} is not one of {sorted(KINDS)}")
         for parameters in grid.get("point", []):
             points.append((kind, dict(parameters)))
     return points
@@ -53,12 +63,26 @@ def write_cell(primitive, out):
 
 def main(root, cases, out, only=None):
     sys.path.insert(0, root)
-    names = []
+    from andlay.errors import ParameterError
+
+    # every point is checked before the first file is written
+    primitives = []
     for kind, parameters in load_grid(cases):
-        primitive = make(kind, parameters)
+        try:
+            primitives.append(make(kind, parameters))
+        except ParameterError as error:
+            stop(f"build: {error}")
+        except TypeError as error:
+            stop(f"build: {kind} {parameters}: {error}")
+
+    names = []
+    for primitive in primitives:
         if only and primitive.name() not in only:
             continue
-        names.append(write_cell(primitive, out))
+        try:
+            names.append(write_cell(primitive, out))
+        except ParameterError as error:
+            stop(f"build: {error}")
     with open(os.path.join(out, "cells.txt"), "w") as handle:
         handle.write("\n".join(names) + "\n")
     print(f"build: {len(names)} cells into {out}")

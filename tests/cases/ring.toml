@@ -13,3 +13,9 @@ height = 3.0
 kind   = "n"
 width  = 5.0
 height = 3.0
+
+[[point]]
+kind    = "p"
+width   = 20.0
+height  = 10.0
+content = [18.0, 8.0]

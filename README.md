@@ -1,0 +1,51 @@
+# andlay
+
+andlay is a Python library of analog layout primitives for IHP SG13G2. Every primitive is
+drawn with klayout.db from the kit's SG13_dev PCells and writes its own schematic netlist from
+the same parameters, so that LVS compares two independent descriptions. The library is being
+proved on the shared four-input OTA of a pipeline ADC front end at 1.2 V.
+
+## 1. Set-up and use
+
+The two commands below build everything from source and run every test.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | installs the Python package, then draws every layout and writes every netlist into build/ |
+| `make test` | runs `make`, the unit tests, then `signoff run` on each configuration, whole |
+
+The tools below must be on the PATH. They are part of the machine image, not of this repository.
+
+| Tool      | Use |
+|-----------|-----|
+| klayout   | drawing, under `klayout -zz -r` with KLAYOUT_PATH at the kit's klayout folder |
+| signoff   | the project's sign-off: DRC, LVS, extraction, benches and planted faults |
+| ngspice, magic | called by signoff |
+
+PDK_ROOT must hold ihp-sg13g2. Only a `signoff run` whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+## 2. Primitives
+
+Each primitive is a class with `draw(layout)`, `netlist()` and `expects()`. The last one
+declares the rings and end dummies that the cell must contain, from its parameters alone, and
+`python3 -m andlay.structure --build build` checks them in the GDS.
+
+| Primitive | Class | Ports |
+|-----------|-------|-------|
+| mos row, n fingers with an end dummy each side and its own ring | `MosRow(kind, w, l, fingers)` | d g s vss (n) or vdd (p) |
+| common-centroid differential pair, ABBA units of two fingers | `DiffPair(kind, w, l, fingers)` | da db ga gb s vss (n) or vdd (p) |
+| ptap ring, or ntap ring in n-well | `GuardRing(kind, width, height, content)` | vss (ptap) or vdd (ntap) |
+
+Widths are a finger's, in um. Every grid point of tests/cases/*.toml is a cell of
+signoff/primitives.toml, named from its parameters, such as `diffpair_p_w3_l0p3_f16`.
+
+## 3. Repository
+
+| Path | Contents |
+|------|----------|
+| andlay/ | technology data, PCell access, drawing helpers, primitives, build, structure check |
+| benches/ | ngspice decks of the characterisation benches |
+| signoff/ | configurations, copies of the locked specification, open items |
+| tests/ | unit tests, grid points (cases/), fault patches (faults/) |
+| doc/ | design review table and bench notes |
