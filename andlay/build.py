@@ -17,7 +17,7 @@ def stop(message):
 
 def load_grid(folder):
     """Grid points of every primitive: (kind, parameters) in file and point order."""
-    from andlay.primitives import KINDS
+    from andlay.primitives import lookup
 
     points = []
     files = sorted(name for name in os.listdir(folder) if name.endswith(".toml"))
@@ -30,17 +30,17 @@ def load_grid(folder):
         except tomllib.TOMLDecodeError as error:
             stop(f"build: {file_name}: {error}")
         kind = grid.get("primitive")
-        if kind not in KINDS:
-            stop(f"build: {file_name}: primitive {kind!r} is not one of {sorted(KINDS)}")
+        if lookup(kind) is None:
+            stop(f"build: {file_name}: primitive {kind!r} is not a module of andlay.primitives")
         for parameters in grid.get("point", []):
             points.append((kind, dict(parameters)))
     return points
 
 
 def make(kind, parameters):
-    from andlay.primitives import KINDS
+    from andlay.primitives import lookup
 
-    return KINDS[kind](**parameters)
+    return lookup(kind)(**parameters)
 
 
 def write_cell(primitive, out):

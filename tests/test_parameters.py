@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from andlay.errors import ParameterError
-from andlay.primitives import DiffPair, GuardRing, MosRow
+from andlay.primitives import DiffPair, GuardRing, MosRow, lookup
 
 ROOT = Path(__file__).resolve().parents[1]
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
@@ -109,11 +109,10 @@ def test_garbled_grid_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def grid_names():
-    kinds = {"mosrow": MosRow, "ring": GuardRing, "diffpair": DiffPair}
     names = []
     for path in sorted((ROOT / "tests/cases").glob("*.toml")):
         grid = tomllib.loads(path.read_text())
-        names += [kinds[grid["primitive"]](**point).name() for point in grid.get("point", [])]
+        names += [lookup(grid["primitive"])(**point).name() for point in grid.get("point", [])]
     return names
 
 

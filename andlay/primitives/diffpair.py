@@ -76,3 +76,6 @@ class DiffPair(Primitive):
         draw_ring(canvas, {"n": "p", "p": "n"}[self.kind], inner)
         finish_strip(canvas, self.kind, dummies, tracks, inner)
         return canvas.cell
+
+
+PRIMITIVE = DiffPair

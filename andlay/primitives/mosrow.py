@@ -63,3 +63,6 @@ class MosRow(Primitive):
         draw_ring(canvas, ring_kind, inner)
         finish_strip(canvas, self.kind, dummies, tracks, inner)
         return canvas.cell
+
+
+PRIMITIVE = MosRow

@@ -98,3 +98,6 @@ class GuardRing(Primitive):
         canvas = Canvas(layout, self.name())
         draw_ring(canvas, self.kind, (0.0, 0.0, self.width, self.height))
         return canvas.cell
+
+
+PRIMITIVE = GuardRing
