@@ -135,9 +135,9 @@ class Cell:
         for lower, upper in zip(conductors[2:], conductors[3:]):
             self.l2n.connect(lower, upper)
         for metal, name in ((self.metal1, "Metal1"), (conductors[5], "Metal2"), (conductors[7], "Metal3")):
-            labels = self.texts(tech.LABEL[name])
-            self.l2n.register(labels, f"{name}_labels")
-            self.l2n.connect(metal, labels)
+            names = self.texts(tech.LABEL[name])
+            self.l2n.register(names, f"{name}_labels")
+            self.l2n.connect(metal, names)
         self.l2n.extract_netlist()
 
     def region(self, name):
@@ -306,23 +306,21 @@ class Strip:
     """One merged diffusion polygon with its gates and diffusions in order along it."""
 
     def __init__(self, cell, device, polygon):
+        self.cell = cell
         self.device = device
-        self.polygon = polygon
         self.box = polygon.bbox()
         region = db.Region(polygon)
         gates = list((cell.gates & region).merged().each())
         pieces = list((region - cell.poly).merged().each())
 
-        # strip axis from the spread of the gates
-        spread_x = max((gate.bbox().center().x for gate in gates), default=0) - \
-            min((gate.bbox().center().x for gate in gates), default=0)
-        spread_y = max((gate.bbox().center().y for gate in gates), default=0) - \
-            min((gate.bbox().center().y for gate in gates), default=0)
+        # strip axis from the spread of the gate centres
+        centres = [gate.bbox().center() for gate in gates] or [self.box.center()]
+        spread_x = max(centre.x for centre in centres) - min(centre.x for centre in centres)
+        spread_y = max(centre.y for centre in centres) - min(centre.y for centre in centres)
         self.vertical = spread_y > spread_x
         self.ends = ("bottom", "top") if self.vertical else ("left", "right")
         self.gates = sorted(gates, key=self.position)
         self.pieces = sorted(pieces, key=self.position)
-        self.cell = cell
 
     def position(self, polygon):
         centre = polygon.bbox().center()
@@ -432,7 +430,7 @@ def load_layout(gds_path):
     layout = db.Layout()
     try:
         layout.read(gds_path)
-    except RuntimeError as error:
+    except (RuntimeError, OSError) as error:
         return None, f"layout {gds_path} is not readable GDS ({str(error).strip()})"
     return layout, None
 
@@ -466,14 +464,15 @@ def check_built(build, name):
 
 
 def cell_list(build):
+    """Cells of a build folder, or a reason why there are none."""
     path = os.path.join(build, "cells.txt")
     if not os.path.isfile(path):
-        raise SystemExit(f"structure: {path} not found; name the cells or build first")
+        return [], f"{path} not found; name the cells or build first"
     with open(path, encoding="utf-8") as handle:
         names = [line.strip() for line in handle if line.strip()]
     if not names:
-        raise SystemExit(f"structure: {path} lists no cell")
-    return names
+        return [], f"{path} lists no cell"
+    return names, None
 
 
 def main(arguments=None):
@@ -483,17 +482,16 @@ def main(arguments=None):
     parser.add_argument("cells", nargs="*", help="cells to check (default: every cell of cells.txt)")
     options = parser.parse_args(arguments)
 
-    try:
-        names = options.cells or cell_list(options.build)
-    except SystemExit as error:
-        print(error, file=sys.stderr)
+    names, problem = (options.cells, None) if options.cells else cell_list(options.build)
+    if problem:
+        print(f"structure: {problem}", file=sys.stderr)
         return 1
 
     failed = 0
     for name in names:
         try:
             failures = check_built(options.build, name)
-        except Exception as error:  # a crash is a failure of that cell, never a pass
+        except Exception as error:  # report a crash as this cell's failure and go on
             failures = [f"check crashed ({type(error).__name__}: {error})"]
         if failures:
             failed += 1
