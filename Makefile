@@ -4,31 +4,37 @@
 
 PYTHON       ?= python3
 KLAYOUT      ?= klayout
-PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS      := signoff/primitives.toml
 
-export PDK_ROOT KLAYOUT_PATH
+export KLAYOUT_PATH
 
-.PHONY: all install build test unit signoff clean
+.PHONY: all install build test unit structure signoff clean kit
 
 all: install build
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
 
-build:
+kit:
+	@test -d "$(KLAYOUT_PATH)" || { echo "PDK_ROOT must hold ihp-sg13g2 (now '$(PDK_ROOT)')" >&2; exit 1; }
+
+build: kit
 	rm -rf build/gds build/spice build/expects
 	$(KLAYOUT) -zz -r andlay/build.py -rd root=$(CURDIR)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+structure:
+	$(PYTHON) -m andlay.structure --build build
+
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all
 	$(MAKE) unit
+	$(MAKE) structure
 	$(MAKE) signoff
 
 clean:

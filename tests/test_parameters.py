@@ -13,11 +13,12 @@ from andlay.errors import ParameterError
 from andlay.primitives import DiffPair, GuardRing, MosRow, lookup
 
 ROOT = Path(__file__).resolve().parents[1]
-KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 
 
 def build(cases, out):
-    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds ihp-sg13g2"
+    klayout_path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path))
     return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "andlay/build.py"), "-rd", f"root={ROOT}",
                            "-rd", f"cases={cases}", "-rd", f"out={out}"],
                           capture_output=True, text=True, env=environment, timeout=300)
