@@ -118,6 +118,8 @@ class Cell:
         self.diffusions = {"n": (activ - psd - nwell).merged(),
                            "p": (activ & psd & nwell).merged()}
         self.gates = (poly & (self.diffusions["n"] + self.diffusions["p"])).merged()
+        self.gates_of = {"ptap": (poly & self.diffusions["n"]).merged(),
+                         "ntap": (poly & self.diffusions["p"]).merged()}
         self.poly = poly
         self.cont = self.region("Cont")
         self.metal1 = self.region("Metal1").merged()
@@ -253,9 +255,12 @@ def ring_problems(cell, ring, loop):
     polygon, hole = loop
     problems = []
 
-    outside = cell.gates.count() - cell.gates.inside(db.Region(hole)).count()
+    # a ptap ring holds every NMOS gate, an ntap ring every PMOS gate
+    gates = cell.gates_of[ring["type"]]
+    outside = gates.count() - gates.inside(db.Region(hole)).count()
     if outside:
-        problems.append(f"encloses {cell.gates.count() - outside} of {cell.gates.count()} gates")
+        device = {"ptap": "NMOS", "ntap": "PMOS"}[ring["type"]]
+        problems.append(f"encloses {gates.count() - outside} of {gates.count()} {device} gates")
 
     # contacts on every side
     landed = cell.cont.inside(db.Region(polygon)).inside(cell.metal1)

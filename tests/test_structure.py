@@ -214,7 +214,7 @@ def test_gate_outside_ring_fails(built, tmp_path):
     flat.replace("GatPoly", flat.region("GatPoly") + db.Region(db.Box(device.left + 400, -200,
                                                                       device.left + 530, 1200)))
     failures = structure.check(flat.write(tmp_path), declaration(built, name))
-    assert any("encloses 0 of 1 gates" in failure for failure in failures), failures
+    assert any("encloses 0 of 1 NMOS gates" in failure for failure in failures), failures
 
 
 # ------------------------------------------------------------------------------
