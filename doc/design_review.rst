@@ -7,9 +7,9 @@
 Design review
 =============
 
-The plan for the shared four-input OTA and its MDAC pair was reviewed before any design work. The
+The design review of the architecture was held on the plan before any design work. The
 table below lists findings 1 to 11 of the design review of the architecture, and cases 12 and 13,
-which came from a later reading of the andlay architecture and were worked by hand without
+which came from a later reading of the andlay architecture and were worked out on paper without
 simulation. Each row gives the fix now in the plan, or the reason for none, and the test or run
 that covers it, and the status says whether that test exists today.
 
@@ -40,7 +40,7 @@ that covers it, and the status says whether that test exists today.
      - Serious
      - The final value comes from a reference run in the same deck, on the same mismatch sample,
        with ideal phase sources that hold the amplify phase for 500 ns.
-     - The phase-swap fault, which must fail ``settling_stage1``. Its error is estimated by hand
+     - The phase-swap fault, which must fail ``settling_stage1``. The review puts its error
        at about 50%.
      - Not yet
    * - 3
@@ -51,7 +51,7 @@ that covers it, and the status says whether that test exists today.
      - The patch halves the reference device of the extra branch, so every increment halves.
        Stage-1 mode is sized for the least current that settles at the worst corner with 10 to
        15% margin, and a fault that still settles stays in as a listed miss.
-     - The extra-branch fault, after the faulted case is computed by hand in the sizing report.
+     - The extra-branch fault, after the faulted case is worked out in the sizing report.
      - Not yet
    * - 4
      - The dummy rule wanted both diffusions of a dummy on one rail, which every correct ABBA
