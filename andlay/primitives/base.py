@@ -79,7 +79,7 @@ def draw_strip(canvas, kind, width, length, gate_nets, diff_nets, gate_tracks, d
     canvas.insert(device)
 
     metal = shapes_um(device, layout, "Metal1")
-    centres = sorted({round((x0 + x1) / 2, 4) for x0, y0, x1, y1 in metal if y0 <= 0.0 + 1e-6})
+    centres = sorted({round((x0 + x1) / 2, 4) for x0, y0, x1, y1 in metal if y0 <= 1e-6})
     poly = shapes_um(device, layout, "GatPoly")
     gates = sorted({(x0, x1) for x0, y0, x1, y1 in poly})
     if len(centres) != len(diff_nets) or len(gates) != len(gate_nets):
@@ -121,6 +121,7 @@ def draw_strip(canvas, kind, width, length, gate_nets, diff_nets, gate_tracks, d
         tracks[net] = (left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         canvas.box("Metal2", *tracks[net])
 
+    # the PMOS PCell's own n-well reaches 0.31 um past its Activ
     content = (min(left, -0.31), min(diff_reach, poly_bottom) - 0.05,
                max(right, centres[-1] + 0.4), max(gate_reach, pad_top) + 0.05)
     return content, dummies, tracks
