@@ -30,6 +30,8 @@ def build(cases, out):
 
 @pytest.mark.parametrize("make, parameter", [
     (lambda: MosRow("n", 0.145, 0.13, 4), "'w'"),
+    (lambda: MosRow("n", 0.155, 0.13, 4), "'w'"),
+    (lambda: MosRow("n", 0.295, 0.13, 4), "'w'"),
     (lambda: MosRow("n", 1.0, 0.125, 4), "'l'"),
     (lambda: MosRow("n", 1.0, 0.13, 0), "'fingers'"),
     (lambda: MosRow("n", 1.0, 0.13, 65), "'fingers'"),
@@ -52,6 +54,8 @@ def test_past_limit_fails(make, parameter):
 
 @pytest.mark.parametrize("make", [
     lambda: MosRow("n", 0.15, 0.13, 1),
+    lambda: MosRow("n", 0.29, 0.13, 1),
+    lambda: MosRow("n", 0.305, 0.13, 1),
     lambda: MosRow("p", 10.0, 10.0, 64),
     lambda: DiffPair("n", 1.0, 0.13, 4),
     lambda: DiffPair("p", 1.0, 0.13, 64),

@@ -18,6 +18,7 @@ PAD_SIZE = 0.30             # poly pad around one contact
 TRACK_PITCH = 0.60
 TRACK_WIDTH = 0.30
 FIRST_TRACK = 0.45          # pad top (or Activ bottom) to the first track centre
+NARROW_FINGER = 0.30
 
 
 class Primitive:
@@ -52,6 +53,10 @@ class Primitive:
             self.fail("l", length, f"{tech.MOS_L_MIN} to {tech.MOS_L_MAX} um")
         if abs(tech.snap(width) - width) > 1e-9 or abs(tech.snap(length) - length) > 1e-9:
             self.fail("w, l", (width, length), f"multiples of the {tech.GRID} um grid")
+
+        # the kit's PCell leaves a narrow finger off the 10 nm grid without contacts
+        if width < NARROW_FINGER and abs(round(width / 0.01) * 0.01 - width) > 1e-9:
+            self.fail("w", width, f"a multiple of 0.01 um below {NARROW_FINGER} um a finger")
 
 
 def dummy_lines(kind, width, length, diffusions):
