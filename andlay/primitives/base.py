@@ -83,8 +83,12 @@ def draw_strip(canvas, kind, width, length, gate_nets, diff_nets, gate_tracks, d
     device = pcells.mos(layout, kind, width, length, len(gate_nets))
     canvas.insert(device)
 
+    # a finger under 0.3 um comes as a dogbone, with wider Activ at its contacts
+    activ = shapes_um(device, layout, "Activ")
+    activ_bottom = min(y0 for x0, y0, x1, y1 in activ)
+    activ_top = max(y1 for x0, y0, x1, y1 in activ)
     metal = shapes_um(device, layout, "Metal1")
-    centres = sorted({round((x0 + x1) / 2, 4) for x0, y0, x1, y1 in metal if y0 <= 1e-6})
+    centres = sorted({round((x0 + x1) / 2, 4) for x0, y0, x1, y1 in metal if y0 <= activ_bottom + 0.05})
     poly = shapes_um(device, layout, "GatPoly")
     gates = sorted({(x0, x1) for x0, y0, x1, y1 in poly})
     if len(centres) != len(diff_nets) or len(gates) != len(gate_nets):
@@ -94,7 +98,7 @@ def draw_strip(canvas, kind, width, length, gate_nets, diff_nets, gate_tracks, d
     poly_bottom = min(y0 for x0, y0, x1, y1 in poly)
 
     # gate pads and strips
-    pad_bottom = width + PAD_GAP
+    pad_bottom = activ_top + PAD_GAP
     pad_top = pad_bottom + PAD_SIZE
     top_tracks = {net: pad_top + FIRST_TRACK + index * TRACK_PITCH for index, net in enumerate(gate_tracks)}
     gate_reach = max(top_tracks.values()) + 0.105 if top_tracks else pad_top
@@ -115,7 +119,7 @@ def draw_strip(canvas, kind, width, length, gate_nets, diff_nets, gate_tracks, d
     bottom_tracks = {net: -(FIRST_TRACK + index * TRACK_PITCH) for index, net in enumerate(diff_tracks)}
     diff_reach = min(bottom_tracks.values()) - 0.105
     for centre, net in zip(centres, diff_nets):
-        canvas.box("Metal1", centre - 0.08, diff_reach, centre + 0.08, 0.05)
+        canvas.box("Metal1", centre - 0.08, diff_reach, centre + 0.08, activ_bottom + 0.05)
         canvas.via("Metal1", "Metal2", centre, bottom_tracks[net])
 
     # tracks over the full strip
