@@ -36,8 +36,10 @@ declares the rings and end dummies that the cell must contain, from its paramete
 | mos row, n fingers with an end dummy each side and its own ring | `MosRow(kind, w, l, fingers)` | d g s vss (n) or vdd (p) |
 | common-centroid differential pair, ABBA units of two fingers | `DiffPair(kind, w, l, fingers)` | da db ga gb s vss (n) or vdd (p) |
 | ptap ring, or ntap ring in n-well | `GuardRing(kind, width, height, content)` | vss (ptap) or vdd (ntap) |
+| cascode mirror 1:N, reference units spread through the output units | `CascodeMirror(kind, w, l, cascode_l, ratio, fingers)` | iref out vcas vss (n) or vdd (p) |
+| transmission gate, each device in its own ring | `TransmissionGate(width, ratio, length, fingers, pmos_fingers)` | a b en en_b vss vdd |
 
-Widths are a finger's, in um. Every grid point of tests/cases/*.toml is a cell of
+Widths are a finger's, in um, but for the transmission gate, whose width is the NMOS total. Every grid point of tests/cases/*.toml is a cell of
 signoff/primitives.toml, named from its parameters, such as `diffpair_p_w3_l0p3_f16`.
 
 ## 3. Repository
