@@ -13,10 +13,22 @@ from andlay import tech
 
 TAP_TYPES = ("ptap", "ntap")
 DEVICES = ("n", "p")
-KNOWN_KEYS = ("cell", "rings", "rows")
+KNOWN_KEYS = ("cell", "rings", "rows", "dummy_units")
 RING_KEYS = ("type", "net")
 ROW_KEYS = ("device", "gates", "rail")
+DUMMY_UNIT_KEYS = ("rows", "columns", "net")
 SIDES = ("left", "right", "bottom", "top")
+
+LAYERS = {**tech.LAYERS,
+          "Via3":    (49, 0),
+          "Metal4":  (50, 0),
+          "Via4":    (66, 0),
+          "Metal5":  (67, 0),
+          "TopVia1": (125, 0)}
+LABELS = {**tech.LABEL,
+          "Metal4":    (50, 25),
+          "Metal5":    (67, 25),
+          "TopMetal1": (126, 25)}
 
 
 # ------------------------------------------------------------------------------
@@ -47,9 +59,12 @@ def validate(declaration):
 
     rings = declaration.get("rings", [])
     rows = declaration.get("rows", [])
+    units = declaration.get("dummy_units")
     for key, entries in (("rings", rings), ("rows", rows)):
         if not isinstance(entries, list):
             failures.append(f"declaration: '{key}' is a {type(entries).__name__}, not a list")
+    if not is_empty(units) and not isinstance(units, dict):
+        failures.append(f"declaration: 'dummy_units' is a {type(units).__name__}, not an object")
     if failures:
         return failures
 
@@ -79,7 +94,17 @@ def validate(declaration):
         if not is_name(row.get("rail")):
             failures.append(f"{where}: rail {row.get('rail')!r} is not a net name")
 
-    if not failures and not rings and not rows:
+    if not is_empty(units):
+        failures += unknown_keys(units, DUMMY_UNIT_KEYS, "dummy units")
+        for key in ("rows", "columns"):
+            count = units.get(key)
+            if not isinstance(count, int) or isinstance(count, bool) or count < 3:
+                failures.append(f"dummy units: {key} {count!r} is not an integer of at least 3 "
+                                f"(a ring of dummies round one live unit)")
+        if not is_name(units.get("net")):
+            failures.append(f"dummy units: net {units.get('net')!r} is not a net name")
+
+    if not failures and not rings and not rows and is_empty(units):
         failures.append("declaration: declares no ring, row or dummy unit, so nothing can be checked")
     return failures
 
@@ -124,11 +149,18 @@ class Cell:
         self.cont = self.region("Cont")
         self.metal1 = self.region("Metal1").merged()
 
+        # capacitor plates
+        self.mim = self.region("MIM").merged()
+        self.metal5 = self.region("Metal5")
+        self.top_metal = self.region("TopMetal1")
+
         # connectivity
         self.l2n = db.LayoutToNetlist(cell.name, self.dbu)
         self.diff_layer = activ - poly
         conductors = [self.diff_layer, poly, self.cont, self.metal1, self.region("Via1"),
-                      self.region("Metal2"), self.region("Via2"), self.region("Metal3")]
+                      self.region("Metal2"), self.region("Via2"), self.region("Metal3"),
+                      self.region("Via3"), self.region("Metal4"), self.region("Via4"), self.metal5,
+                      self.region("TopVia1"), self.top_metal]
         for index, layer in enumerate(conductors):
             self.l2n.register(layer, f"conductor{index}")
             self.l2n.connect(layer)
@@ -136,14 +168,25 @@ class Cell:
         self.l2n.connect(poly, self.cont)
         for lower, upper in zip(conductors[2:], conductors[3:]):
             self.l2n.connect(lower, upper)
-        for metal, name in ((self.metal1, "Metal1"), (conductors[5], "Metal2"), (conductors[7], "Metal3")):
-            names = self.texts(tech.LABEL[name])
+
+        # the MIM is the top plate, apart from the Metal5 under it
+        vmim = self.region("Vmim")
+        for layer, name in ((self.mim, "mim"), (vmim, "vmim")):
+            self.l2n.register(layer, name)
+            self.l2n.connect(layer)
+        self.l2n.connect(self.mim, vmim)
+        self.l2n.connect(vmim, self.top_metal)
+
+        metals = ((self.metal1, "Metal1"), (conductors[5], "Metal2"), (conductors[7], "Metal3"),
+                  (conductors[9], "Metal4"), (self.metal5, "Metal5"), (self.top_metal, "TopMetal1"))
+        for metal, name in metals:
+            names = self.texts(LABELS[name])
             self.l2n.register(names, f"{name}_labels")
             self.l2n.connect(metal, names)
         self.l2n.extract_netlist()
 
     def region(self, name):
-        index = self.layout.find_layer(*tech.LAYERS[name])
+        index = self.layout.find_layer(*LAYERS[name])
         if index is None:
             return db.Region()
         return db.Region(self.cell.begin_shapes_rec(index))
@@ -426,6 +469,77 @@ def check_rows(cell, rows):
 
 
 # ------------------------------------------------------------------------------
+# Dummy capacitor units
+# ------------------------------------------------------------------------------
+
+def lines_of(values, tolerance):
+    """Centres of the rows or columns that a set of coordinates falls into."""
+    lines = []
+    for value in sorted(values):
+        if lines and value - lines[-1][-1] <= tolerance:
+            lines[-1].append(value)
+        else:
+            lines.append([value])
+    return [sum(line) / len(line) for line in lines]
+
+
+def nearest(lines, value):
+    return min(range(len(lines)), key=lambda index: abs(lines[index] - value))
+
+
+def dummy_unit_problems(cell, polygon, rail):
+    """Why one edge unit is not a dummy: plates apart, or tied onto another net than the rail."""
+    top = cell.net(cell.mim, polygon)
+    bottom = cell.l2n.probe_net(cell.metal5, polygon.bbox().center())
+    if top is None:
+        return ["its top plate cannot be probed"]
+    if bottom is None:
+        return ["has no Metal5 bottom plate"]
+    if not same_net(top, bottom):
+        return [f"top plate on {net_text(top)} and bottom plate on {net_text(bottom)}, not tied together"]
+    if labels(top) - {rail}:
+        return [f"plates tied onto {net_text(top)}, not {rail}"]
+    return []
+
+
+def check_dummy_units(cell, units):
+    """Every unit of the array's outer ring present, with both plates on one net.
+
+    Units are the MIM shapes. They are sorted into rows and columns by their centres, so a
+    missing edge unit is told by position as long as its row and column hold other units.
+    """
+    rows, columns, rail = units["rows"], units["columns"], units["net"]
+    mims = list(cell.mim.each())
+    if not mims:
+        return ["dummy units: the cell holds no MIM"]
+    boxes = [polygon.bbox() for polygon in mims]
+    tolerance = min(min(box.width(), box.height()) for box in boxes) / 2
+    xs = lines_of([box.center().x for box in boxes], tolerance)
+    ys = lines_of([box.center().y for box in boxes], tolerance)
+    if (len(ys), len(xs)) != (rows, columns):
+        return [f"dummy units: the MIM units stand in {len(ys)} rows and {len(xs)} columns, "
+                f"not {rows} x {columns}"]
+
+    found = {}
+    for polygon, box in zip(mims, boxes):
+        found.setdefault((nearest(ys, box.center().y), nearest(xs, box.center().x)), polygon)
+
+    failures = []
+    for row in range(rows):
+        for column in range(columns):
+            if row not in (0, rows - 1) and column not in (0, columns - 1):
+                continue
+            where = f"row {row}, column {column} ({cell.um(xs[column])}, {cell.um(ys[row])}) um"
+            if (row, column) not in found:
+                failures.append(f"dummy unit missing at {where}")
+                continue
+            problems = dummy_unit_problems(cell, found[(row, column)], rail)
+            if problems:
+                failures.append(f"dummy unit at {where}: " + "; ".join(problems))
+    return failures
+
+
+# ------------------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------------------
 
@@ -455,7 +569,10 @@ def check(gds_path, declaration):
         return [f"layout {gds_path} has no cell {name}"]
 
     cell = Cell(layout, top)
-    return check_rings(cell, declaration.get("rings", [])) + check_rows(cell, declaration.get("rows", []))
+    failures = check_rings(cell, declaration.get("rings", [])) + check_rows(cell, declaration.get("rows", []))
+    if not is_empty(declaration.get("dummy_units")):
+        failures += check_dummy_units(cell, declaration["dummy_units"])
+    return failures
 
 
 def check_built(build, name):
@@ -482,7 +599,8 @@ def cell_list(build):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m andlay.structure",
-                                     description="Check guard rings and end dummies of built cells.")
+                                     description="Check guard rings, end dummies and dummy capacitor "
+                                                 "units of built cells.")
     parser.add_argument("--build", required=True, help="build folder with gds/, expects/ and cells.txt")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every cell of cells.txt)")
     options = parser.parse_args(arguments)

@@ -67,7 +67,7 @@ class Flat:
         self.layout.flatten(self.cell, -1, True)
 
     def index(self, layer):
-        return self.layout.layer(*tech.LAYERS[layer])
+        return self.layout.layer(*structure.LAYERS[layer])
 
     def region(self, layer):
         return db.Region(self.cell.shapes(self.index(layer)))
@@ -283,12 +283,118 @@ def test_two_rows_on_one_strip_fail(built):
 
 
 # ------------------------------------------------------------------------------
+# Dummy capacitor units
+# ------------------------------------------------------------------------------
+
+def array_cell(folder):
+    return first_cell(folder, lambda found: not structure.is_empty(found.get("dummy_units")))
+
+
+def unit_box(flat, row, column):
+    """MIM box of one unit, row 0 and column 0 at the lower left."""
+    boxes = [polygon.bbox() for polygon in flat.region("MIM").merged().each()]
+    xs = sorted({box.center().x for box in boxes})
+    ys = sorted({box.center().y for box in boxes})
+    return next(box for box in boxes if box.center() == db.Point(xs[column], ys[row]))
+
+
+def edge_units(found):
+    rows, columns = found["dummy_units"]["rows"], found["dummy_units"]["columns"]
+    return {"bottom": (0, columns // 2), "left": (rows // 2, 0), "corner": (rows - 1, columns - 1)}
+
+
+def test_clean_array_passes(built):
+    name = array_cell(built)
+    assert declaration(built, name)["dummy_units"]["net"] == "vss"
+    assert structure.check(gds(built, name), declaration(built, name)) == []
+
+
+def test_dummy_units_alone_can_be_checked(built):
+    name = array_cell(built)
+    found = edited_declaration(built, name, lambda entry: entry.update(rings=[]))
+    assert structure.check(gds(built, name), found) == []
+
+
+@pytest.mark.parametrize("place", ["bottom", "left", "corner"])
+def test_array_missing_edge_unit_fails(built, tmp_path, place):
+    name = array_cell(built)
+    row, column = edge_units(declaration(built, name))[place]
+    flat = Flat(built, name)
+    flat.replace("MIM", flat.region("MIM") - db.Region(unit_box(flat, row, column)))
+    failures = structure.check(flat.write(tmp_path), declaration(built, name))
+    assert len(failures) == 1 and f"dummy unit missing at row {row}, column {column}" in failures[0], failures
+
+
+def test_dummy_with_open_top_plate_fails(built, tmp_path):
+    name = array_cell(built)
+    row, column = edge_units(declaration(built, name))["bottom"]
+    flat = Flat(built, name)
+    unit = unit_box(flat, row, column)
+    below = db.Box(unit.left, unit.bottom - 4000, unit.right, unit.bottom)
+    vias = flat.region("TopVia1")
+    flat.replace("TopVia1", vias - vias.interacting(db.Region(below)))
+    failures = structure.check(flat.write(tmp_path), declaration(built, name))
+    assert len(failures) == 1, failures
+    assert f"dummy unit at row {row}, column {column}" in failures[0]
+    assert "bottom plate on vss, not tied together" in failures[0]
+
+
+def test_dummy_on_other_rail_fails(built):
+    name = array_cell(built)
+    found = edited_declaration(built, name, lambda entry: entry["dummy_units"].update(net="vdd"))
+    failures = structure.check(gds(built, name), found)
+    found_units = found["dummy_units"]
+    edge = 2 * (found_units["rows"] + found_units["columns"]) - 4
+    assert len(failures) == edge and all("tied onto vss, not vdd" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("offset", [(1, 0), (0, -1)])
+def test_declared_array_size_off_by_one_fails(built, offset):
+    name = array_cell(built)
+    found = edited_declaration(built, name, lambda entry: entry["dummy_units"].update(
+        rows=entry["dummy_units"]["rows"] + offset[0], columns=entry["dummy_units"]["columns"] + offset[1]))
+    failures = structure.check(gds(built, name), found)
+    assert len(failures) == 1 and "the MIM units stand in" in failures[0], failures
+
+
+@pytest.mark.parametrize("change, expected", [
+    (lambda units: units.update(rows="6"), "rows '6'"),
+    (lambda units: units.update(rows=2), "rows 2"),
+    (lambda units: units.update(columns=True), "columns True"),
+    (lambda units: units.pop("columns"), "columns None"),
+    (lambda units: units.update(net=""), "net ''"),
+    (lambda units: units.update(net=" vss"), "net ' vss'"),
+    (lambda units: units.update(pitch=11.3), "key 'pitch' is not checked"),
+], ids=["rows_text", "rows_2", "columns_bool", "columns_missing", "net_empty", "net_padded", "unknown"])
+def test_garbled_dummy_declaration_fails(built, change, expected):
+    name = array_cell(built)
+    found = edited_declaration(built, name, lambda entry: change(entry["dummy_units"]))
+    failures = structure.check(gds(built, name), found)
+    assert any(expected in failure for failure in failures), failures
+
+
+def test_dummy_declaration_as_list_fails(built):
+    name = array_cell(built)
+    found = edited_declaration(built, name, lambda entry: entry.update(dummy_units=[entry["dummy_units"]]))
+    failures = structure.check(gds(built, name), found)
+    assert failures == ["declaration: 'dummy_units' is a list, not an object"]
+
+
+def test_dummy_units_on_a_cell_without_mim_fail(built):
+    name = row_cell(built, "mosrow")
+    found = edited_declaration(built, name, lambda entry: entry.update(
+        dummy_units={"rows": 3, "columns": 3, "net": "vss"}))
+    failures = structure.check(gds(built, name), found)
+    assert failures == ["dummy units: the cell holds no MIM"]
+
+
+# ------------------------------------------------------------------------------
 # Declarations
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("change, expected", [
     (lambda entry: entry.update(rings=[], rows=[]), "declares no ring"),
-    (lambda entry: entry.update(dummy_units=[{"unit": 1}]), "'dummy_units' is not checked"),
+    (lambda entry: entry.update(dummy_units=[{"unit": 1}]), "'dummy_units' is a list, not an object"),
     (lambda entry: entry.update(extra=1), "'extra' is not checked"),
     (lambda entry: entry["rows"][0].update(gates=1), "gates 1"),
     (lambda entry: entry["rows"][0].update(gates=True), "gates True"),
