@@ -37,6 +37,7 @@ declares the rings and end dummies that the cell must contain, from its paramete
 | common-centroid differential pair, ABBA units of two fingers | `DiffPair(kind, w, l, fingers)` | da db ga gb s vss (n) or vdd (p) |
 | ptap ring, or ntap ring in n-well | `GuardRing(kind, width, height, content)` | vss (ptap) or vdd (ntap) |
 | cascode mirror 1:N, reference units spread through the output units | `CascodeMirror(kind, w, l, cascode_l, ratio, fingers)` | iref out vcas vss (n) or vdd (p) |
+| cap_cmim unit array, common centroid on both sides, in a ring of dummy units | `CapArray(unit, groups)` | one bottom plate a group and side (cfp ... cs3n), topp topn vss |
 | transmission gate, each device in its own ring | `TransmissionGate(width, ratio, length, fingers, pmos_fingers)` | a b en en_b vss vdd |
 
 Widths are a finger's, in um, but for the transmission gate, whose width is the NMOS total. Every grid point of tests/cases/*.toml is a cell of
