@@ -165,7 +165,7 @@ def test_declaration_names_the_cell_and_ring():
 
 
 # ------------------------------------------------------------------------------
-# Unit capacitance by hand from the kit's model
+# Unit capacitance from the kit's model
 # ------------------------------------------------------------------------------
 
 def kit_terms():
