@@ -8,9 +8,9 @@ Design review
 =============
 
 The design review of the architecture was held on the plan before any design work. The
-table below lists findings 1 to 11 of the design review of the architecture, and cases 12 and 13,
+table below lists findings 1 to 11 of the design review of the architecture, cases 12 and 13,
 which came from a later reading of the andlay architecture and were worked out on paper without
-simulation. Each row gives the fix now in the plan, or the reason for none, and the test or run
+simulation, and case 14, found while the first primitives were taken through LVS. Each row gives the fix now in the plan, or the reason for none, and the test or run
 that covers it, and the status says whether that test exists today.
 
 .. list-table::
@@ -63,9 +63,8 @@ that covers it, and the status says whether that test exists today.
        parameters, the check fails on a missing structure or an empty declaration, and the mos
        row has a ring.
      - Must-pass and must-fail tests of the structure check (``tests/test_structure.py``), and the
-       ring-removed and end-dummy-removed faults in ``signoff/primitives.toml``. The
-       dummy-capacitor fault comes with the capacitor array.
-     - Covered now, except the dummy capacitor (not yet)
+       ring-removed, end-dummy-removed and dummy-capacitor faults in ``signoff/primitives.toml``.
+     - Covered now
    * - 5
      - Stage 2 keeps the stage-1 residue when phia_e falls, 2.5 ns before the bench read the error,
        and the error at that instant is about twice the one read.
@@ -155,3 +154,12 @@ that covers it, and the status says whether that test exists today.
        ``gainerr2_pct``.
      - The settle bench, once written. Pending as ``andlay:settle_stage2_reference``.
      - Not yet
+   * - 14
+     - An end dummy with its gate on the rail and both diffusions on its neighbour's net (the tail
+       node of a pair, say) is a live device to the sign-off LVS, which drops only a dummy whose
+       drain, gate and source are one net. A schematic without the dummies fails LVS.
+     - Moderate
+     - Every ``netlist()`` lists its end dummies as instances, tied as drawn, so LVS also proves
+       how each dummy is tied. The dummies stay in the simulated netlists, as they do in silicon.
+     - LVS of every grid cell in ``signoff/primitives.toml``.
+     - Covered now
