@@ -96,8 +96,11 @@ at ``tt`` to 0.1 %.
 4. Results
 ----------
 
-The figures below were measured with ``signoff sim signoff/cap_scratch.toml cap``
-on the extracted netlists unless noted otherwise. Under mismatch the ratio
+The figures below were measured with ``signoff sim CONFIG cap``, where CONFIG was a
+copy of ``signoff/primitives.toml`` that listed only the two array cells, on the
+extracted netlists unless noted otherwise. The whole ``signoff run
+signoff/primitives.toml`` that followed gave the same worst ratio error (13.2 ppm at
+ff_cold_lo) and unit sigma (0.114 %). Under mismatch the ratio
 column gives the sigma of each side.
 
 ============================  =======  =======================  ================  ==============
