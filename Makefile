@@ -9,7 +9,7 @@ CONFIGS      := signoff/primitives.toml
 
 export KLAYOUT_PATH
 
-.PHONY: all install build test unit structure signoff clean kit
+.PHONY: all install build test unit structure signoff clean kit pictures
 
 all: install build
 
@@ -22,6 +22,9 @@ kit:
 build: kit
 	rm -rf build/gds build/spice build/expects
 	$(KLAYOUT) -zz -r andlay/build.py -rd root=$(CURDIR)
+
+pictures: kit
+	$(KLAYOUT) -zz -r andlay/pictures.py -rd root=$(CURDIR)
 
 unit:
 	$(PYTHON) -m pytest -q tests

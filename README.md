@@ -14,6 +14,8 @@ The two commands below build everything from source and run every test.
 | `make`      | installs the Python package, then draws every layout and writes every netlist into build/ |
 | `make test` | runs `make`, the unit tests, then `signoff run` on each configuration, whole |
 
+`make pictures` writes a PNG view of every built cell into build/pictures.
+
 The tools below must be on the PATH. They are part of the machine image, not of this repository.
 
 | Tool      | Use |
