@@ -76,21 +76,26 @@ def test_names_use_whole_parameters():
 # Bad input through the build writes nothing
 # ------------------------------------------------------------------------------
 
-BAD = {
-    "fingers": 'primitive = "diffpair"\n[[point]]\nkind = "p"\nw = 3.0\nl = 0.3\nfingers = 6\n',
-    "w": 'primitive = "mosrow"\n[[point]]\nkind = "n"\nw = 0.1\nl = 0.13\nfingers = 4\n',
-    "l": 'primitive = "mosrow"\n[[point]]\nkind = "n"\nw = 1.0\nl = 0.1\nfingers = 4\n',
-    "width, height": 'primitive = "ring"\n[[point]]\nkind = "p"\nwidth = 5.0\nheight = 3.0\ncontent = [6.0, 2.0]\n',
-    "kind": 'primitive = "mosrow"\n[[point]]\nkind = "nokit"\nw = 1.0\nl = 0.13\nfingers = 4\n',
-}
+BAD = [
+    ("fingers", 'primitive = "diffpair"\n[[point]]\nkind = "p"\nw = 3.0\nl = 0.3\nfingers = 6\n'),
+    ("w", 'primitive = "mosrow"\n[[point]]\nkind = "n"\nw = 0.1\nl = 0.13\nfingers = 4\n'),
+    ("l", 'primitive = "mosrow"\n[[point]]\nkind = "n"\nw = 1.0\nl = 0.1\nfingers = 4\n'),
+    ("width, height", 'primitive = "ring"\n[[point]]\nkind = "p"\nwidth = 5.0\nheight = 3.0\ncontent = [6.0, 2.0]\n'),
+    ("kind", 'primitive = "mosrow"\n[[point]]\nkind = "nokit"\nw = 1.0\nl = 0.13\nfingers = 4\n'),
+    ("unit", 'primitive = "caparray"\n[[point]]\nunit = 2.0\ngroups = { cf = 2, cs1 = 2 }\n'),
+    ("groups.cf", 'primitive = "caparray"\n[[point]]\nunit = 125\ngroups = { cf = 3, cs1 = 2 }\n'),
+    ("ratio", 'primitive = "mirror"\n[[point]]\nkind = "n"\nw = 5.0\nl = 1.0\ncascode_l = 1.0\n'
+              'ratio = 0\nfingers = 4\n'),
+    ("ratio", 'primitive = "tgate"\n[[point]]\nwidth = 16.5\nratio = -2.0\nlength = 0.13\nfingers = 2\n'),
+]
 
 
-@pytest.mark.parametrize("parameter", sorted(BAD))
-def test_bad_point_writes_no_gds(tmp_path, parameter):
+@pytest.mark.parametrize("parameter, text", BAD, ids=[f"{index}-{entry[0]}" for index, entry in enumerate(BAD)])
+def test_bad_point_writes_no_gds(tmp_path, parameter, text):
     cases = tmp_path / "cases"
     cases.mkdir()
     (cases / "good.toml").write_text('primitive = "mosrow"\n[[point]]\nkind = "n"\nw = 1.0\nl = 0.13\nfingers = 2\n')
-    (cases / "zz_bad.toml").write_text(BAD[parameter])
+    (cases / "zz_bad.toml").write_text(text)
     result = build(cases, tmp_path / "out")
     assert result.returncode != 0
     assert f"'{parameter}'" in result.stdout + result.stderr
