@@ -1,3 +1,4 @@
+cap  ratio error and unit mismatch of the stage-1 and stage-2 capacitor arrays
 * ==============================================================================
 * cap.sp  Ratio and unit mismatch of the MDAC capacitor arrays
 * ==============================================================================
@@ -52,31 +53,44 @@ xb b_cfp b_cs1p b_cs2p b_cs3p b_cfn b_cs1n b_cs2n b_cs3n b_topp b_topn 0
 set num_threads=1
 let omega = 2*pi*1e6
 
+* Each capacitance is kept as a vector in a plot of its own, because a string
+* variable would round it to six digits, several ppm of the ratio.
+setplot new
+set keep = $curplot
+foreach array a b
+  foreach group cf cs1 cs2 cs3
+    foreach side p n
+      let c_{$array}_{$group}{$side} = 0
+    end
+  end
+end
+
 foreach array a b
   foreach group cf cs1 cs2 cs3
     foreach side p n
       alter @v{$array}_{$group}{$side}[acmag] = 1
       ac lin 1 1e6 1e6
       let farad = abs(imag(i(v{$array}_top{$side}))) / const.omega
-      set c_{$array}_{$group}{$side} = "$&farad"
+      let {$keep}.c_{$array}_{$group}{$side} = farad
       alter @v{$array}_{$group}{$side}[acmag] = 0
-      destroy all
+      destroy $curplot
     end
   end
 end
+setplot $keep
 
 * stage 1, Cs over 3 Cf minus one for each side
-let ratio_p = 1e6*(($c_a_cs1p + $c_a_cs2p + $c_a_cs3p)/(3*$c_a_cfp) - 1)
-let ratio_n = 1e6*(($c_a_cs1n + $c_a_cs2n + $c_a_cs3n)/(3*$c_a_cfn) - 1)
+let ratio_p = 1e6*((c_a_cs1p + c_a_cs2p + c_a_cs3p)/(3*c_a_cfp) - 1)
+let ratio_n = 1e6*((c_a_cs1n + c_a_cs2n + c_a_cs3n)/(3*c_a_cfn) - 1)
 let ratio_worst = max(abs(ratio_p), abs(ratio_n))
 
 * stage 2, the p side's Cf unit against the mean of all eight units
-let units = $c_b_cfp + $c_b_cs1p + $c_b_cs2p + $c_b_cs3p + $c_b_cfn + $c_b_cs1n + $c_b_cs2n + $c_b_cs3n
-let unit_err = 100*(8*$c_b_cfp/units - 1)
+let units = c_b_cfp + c_b_cs1p + c_b_cs2p + c_b_cs3p + c_b_cfn + c_b_cs1n + c_b_cs2n + c_b_cs3n
+let unit_err = 100*(8*c_b_cfp/units - 1)
 
-let cf_a = 1e15*$c_a_cfp
-let cs_a = 1e15*($c_a_cs1p + $c_a_cs2p + $c_a_cs3p)
-let unit_b = 1e15*$c_b_cfp
+let cf_a = 1e15*c_a_cfp
+let cs_a = 1e15*(c_a_cs1p + c_a_cs2p + c_a_cs3p)
+let unit_b = 1e15*c_b_cfp
 let mean_b = 1e15*units/8
 
 echo "ratio_err_ppm = $&ratio_worst"

@@ -44,25 +44,37 @@ end
 alter vcas dc = $&bias
 op
 
-let ratio_err = 100*(-i(vout)/(ratio*i(vsense)) - 1)
-let iout      = -1e6*i(vout)
-let fold      = v(xdut.out_mid)
-let reference = v(xdut.ref_mid)
-let gate      = v(iref)
+* The figures are printed only when the search has settled, so that a netlist
+* without the folding node gives no figure at all instead of one at the start bias.
+let fold    = 0
+let settled = 0
+let fold    = v(xdut.out_mid)
+if abs(fold - target) < 1e-4
+  let settled = 1
+end
 
-* Every figure of the operating point is printed before the ac run, because its
-* vectors are out of reach once the ac plot is the current one.
-echo "ratio_err_pct = $&ratio_err"
-echo "iout_ua = $&iout"
-echo "vcas_v = $&bias"
-echo "fold_v = $&fold"
-echo "ref_mid_v = $&reference"
-echo "iref_v = $&gate"
+if settled
+  let ratio_err = 100*(-i(vout)/(ratio*i(vsense)) - 1)
+  let iout      = -1e6*i(vout)
+  let reference = v(xdut.ref_mid)
+  let gate      = v(iref)
 
-* output resistance at the same point
-ac lin 1 1 1
-let rout = 1e-6/mag(i(vout))
-echo "rout_mohm = $&rout"
+  * Every figure of the operating point is printed before the ac run, because its
+  * vectors are out of reach once the ac plot is the current one.
+  echo "ratio_err_pct = $&ratio_err"
+  echo "iout_ua = $&iout"
+  echo "vcas_v = $&bias"
+  echo "fold_v = $&fold"
+  echo "ref_mid_v = $&reference"
+  echo "iref_v = $&gate"
+
+  * output resistance at the same point
+  ac lin 1 1 1
+  let rout = 1e-6/mag(i(vout))
+  echo "rout_mohm = $&rout"
+else
+  echo "error: the cascode bias search did not settle out_mid at $&target V"
+end
 .endc
 
 .end

@@ -106,7 +106,7 @@ column gives the sigma of each side.
 ============================  =======  =======================  ================  ==============
 Run                           Samples  ``ratio_err_ppm``        ``unit_err_pct``  ``cf_ff``
 ============================  =======  =======================  ================  ==============
-``tt``                        0        11.9 (p 0, n -11.9)      -0.017            251.68
+``tt``                        0        11.9 (p 0.13, n -11.9)   -0.017            251.68
 All 14 corners                0        10.8 to 13.2             -0.015 to -0.019  226.9 to 276.4
 ``tt``                        30       sigma p 842, n 965       sigma 0.114       251.2 to 252.0
 ``tt``                        300      sigma p 915, n 956       sigma 0.0996      251.1 to 252.1
@@ -121,6 +121,12 @@ The difference between the sides does not enter the ratio of a side. With an
 earlier layout that had no guard tracks, the outermost track of each bundle
 took 0.02 fF a unit more from the top-plate track above it, and the extracted
 netlist gave -160 ppm on side p.
+
+The bench first kept each capacitance as a string variable, which rounds it to six
+digits and moved the ratio by up to about 4 ppm. It now keeps them as vectors. The
+tt row above was taken again after that change with ``signoff sim
+signoff/primitives.toml cap --corner tt --samples 0``, which moved side p from 0 to
+0.13 ppm. The other rows are from the earlier version.
 
 5. Mismatch Estimate
 --------------------

@@ -143,9 +143,6 @@ def test_mirror(tmp_path, error, rout, vdd):
     assert figures["vcas_v"] == pytest.approx(TARGET/values["fold_gain"], abs=1e-5)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: without out_mid the cascode search fails "
-                   "on every step, yet mirror.sp exits 0 and prints ratio_err_pct and rout_mohm "
-                   "at the unsearched vcas of 0.70 V")
 def test_mirror_without_fold_node_fails(tmp_path):
     code, figures, _ = simulate(tmp_path, "mirror", cell("mirror_no_fold.sp"), MIRROR)
     assert code != 0 or "ratio_err_pct" not in figures
@@ -232,8 +229,6 @@ def test_cap_ratio(tmp_path, changes):
     assert figures["cs_ff"] == pytest.approx(1e15*sampling, rel=1e-5)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: cap.sp keeps each capacitance as a "
-                   "six-digit string (\"$&farad\"), so a true 4.4 ppm ratio error reads 8 ppm")
 def test_cap_ratio_resolution(tmp_path):
     values = dict(CAP, cap_a_cfp=250.0004999e-15)
     values.update({f"cap_a_cs{index}p": 250.0016e-15 for index in (1, 2, 3)})
