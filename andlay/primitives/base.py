@@ -136,7 +136,7 @@ def draw_strip(canvas, kind, width, length, gate_nets, diff_nets, gate_tracks, d
     return content, dummies, tracks
 
 
-def finish_strip(canvas, kind, dummies, tracks, ring_inner, rail_ports=True):
+def finish_strip(canvas, kind, dummies, tracks, ring_inner):
     """Dummy gates up to the ring's Metal1, and a port label on every signal track."""
     ring_metal = ring_inner[3] + tech.RING_METAL_INSET + 0.2
     for centre, bottom in dummies:
