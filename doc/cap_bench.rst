@@ -88,9 +88,9 @@ Figure             Unit  Meaning
 =================  ====  =========================================================
 
 The stage-2 array is used for the unit figure because each of its groups is one
-unit, so a single unit can be measured from its ports. The stretch row
-``cap_ratio_error`` limits ``ratio_err_ppm`` to 500 ppm at every corner, and
-``cap_unit_sigma`` limits the sigma of ``unit_err_pct`` over 30 mismatch samples
+unit, so a single unit can be measured from its ports. The binding row
+``cap_ratio_error`` limits ``ratio_err_ppm`` to 500 ppm at every corner, and the
+stretch row ``cap_unit_sigma`` limits the sigma of ``unit_err_pct`` over 30 mismatch samples
 at ``tt`` to 0.1 %.
 
 4. Results

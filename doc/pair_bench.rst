@@ -47,7 +47,7 @@ Figure          Unit  Meaning
 ``idb_ua``      uA    drain current of side B
 ==============  ====  =============================================
 
-The stretch row ``pair_offset_sigma`` limits the sigma of ``offset_mv`` over
+The binding row ``pair_offset_sigma`` limits the sigma of ``offset_mv`` over
 30 mismatch samples at ``tt`` to 2.0 mV.
 
 3. Results
