@@ -1,4 +1,4 @@
-switch  on-resistance of tgate_lv_w33_r2_l0p13_fn4_fp8 over the signal range
+switch  on-resistance of tgate_lv_w70_r1p242_l0p13_fn7_fp9 over the signal range
 * ==============================================================================
 * switch.sp  On-resistance of the stage-2 sampling gate
 * ==============================================================================
@@ -22,7 +22,7 @@ vb       b     mid   -0.5m
 * Cell under test
 * ------------------------------------------------------------------------------
 
-xdut     a b en en_b 0 vdd  tgate_lv_w33_r2_l0p13_fn4_fp8
+xdut     a b en en_b 0 vdd  tgate_lv_w70_r1p242_l0p13_fn7_fp9
 
 * ------------------------------------------------------------------------------
 * Measurement

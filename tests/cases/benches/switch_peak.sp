@@ -4,6 +4,6 @@
 
 * r_floor + r_peak exp(-((v - v_peak)/v_width)^2), with v the mean of a and b
 
-.subckt tgate_lv_w33_r2_l0p13_fn4_fp8 a b en en_b vss vdd
+.subckt tgate_lv_w70_r1p242_l0p13_fn7_fp9 a b en en_b vss vdd
 bron  a  b  i = (v(a) - v(b))/(r_floor + r_peak*exp(-((v(a) + v(b))/2 - v_peak)**2/v_width**2))
-.ends tgate_lv_w33_r2_l0p13_fn4_fp8
+.ends tgate_lv_w70_r1p242_l0p13_fn7_fp9
