@@ -10,13 +10,13 @@ Switch On-Resistance Bench
 ---------
 
 The bench ``benches/switch.sp`` measures the on-resistance of
-``tgate_lv_w33_r2_l0p13_fn4_fp8``, the stage-2 sampling gate and the largest
-cell of the ``tgate`` grid. The cell holds a 33 um ``sg13_lv_nmos`` in 4 fingers
-and a 66 um ``sg13_lv_pmos`` in 8 fingers, both at L = 0.13 um with 8.25 um
-fingers. Both devices are switched on, and ``a`` and ``b`` are held 1 mV apart
-around the signal voltage. A DC sweep moves the signal from 0.3 V to 0.9 V in
-5 mV steps, and the on-resistance at each step is 1 mV divided by the current
-into ``b``.
+``tgate_lv_w70_r1p242_l0p13_fn7_fp9``, the stage-2 sampling gate and the
+largest cell of the ``tgate`` grid. The cell holds a 70 um ``sg13_lv_nmos`` in
+7 fingers of 10 um and an 86.94 um ``sg13_lv_pmos`` in 9 fingers of 9.66 um,
+both at L = 0.13 um. Both devices are switched on, and ``a`` and ``b`` are held
+1 mV apart around the signal voltage. A DC sweep moves the signal from 0.3 V to
+0.9 V in 5 mV steps, and the on-resistance at each step is 1 mV divided by the
+current into ``b``.
 
 The bias is listed in the following table.
 
@@ -53,44 +53,50 @@ every corner.
 3. Results
 ----------
 
-The figures were measured with ``signoff sim CONFIG switch``, where CONFIG was
-a copy of ``signoff/primitives.toml`` that lists the three ``tgate`` cells, this
-bench and ``parasitics = "rc"`` for the measured cell. The following table gives
-them for the extracted netlist with wiring resistance at the 14 corners of the
-locked specification.
+The figures were measured with ``signoff sim signoff/primitives.toml switch``
+at commit ec84267, on the extracted netlist with wiring resistance
+(``parasitics = "rc"``). The following table gives them at the 14 corners of
+the locked specification.
 
-==============  =================  ==============  ===============  ===============  ===============
-Corner          ``ron_max_ohm``    ``ron_peak_v``  ``ron_0v3_ohm``  ``ron_0v6_ohm``  ``ron_0v9_ohm``
-==============  =================  ==============  ===============  ===============  ===============
-tt              124.06             0.640           45.72            119.82           60.93
-tt_cold_lo      390.74             0.555           64.38            306.31           56.02
-tt_cold_hi      96.28              0.705           36.45            83.85            61.79
-tt_hot_lo       159.39             0.570           62.51            154.94           59.01
-tt_hot_hi       73.13              0.760           40.17            65.01            63.22
-ss_cold_lo      1743.5             0.560           77.06            995.02           68.71
-ss_cold_hi      173.07             0.695           38.57            124.47           76.85
-ss_hot_lo       341.13             0.565           72.95            308.53           71.86
-ss_hot_hi       109.62             0.730           42.50            90.37            78.75
-ff_cold_lo      158.02             0.555           54.05            146.96           45.32
-ff_cold_hi      62.06              0.720           34.70            57.99            49.53
-ff_hot_lo       93.77              0.580           54.88            93.25            47.62
-ff_hot_hi       52.44              0.790           38.76            49.46            49.57
-ss_1v08         622.41             0.560           73.07            489.60           71.21
-==============  =================  ==============  ===============  ===============  ===============
+==============  ===============  ==============  ===============  ===============  ===============
+Corner          ``ron_max_ohm``  ``ron_peak_v``  ``ron_0v3_ohm``  ``ron_0v6_ohm``  ``ron_0v9_ohm``
+==============  ===============  ==============  ===============  ===============  ===============
+tt              80.50            0.695           24.07            65.78            47.94
+tt_cold_lo      228.89           0.575           32.42            213.37           44.21
+tt_cold_hi      63.49            0.770           19.80            42.96            48.53
+tt_hot_lo       101.05           0.615           31.76            100.40           46.48
+tt_hot_hi       51.22            0.835           21.59            35.06            48.84
+ss_cold_lo      967.76           0.570           38.06            715.02           53.86
+ss_cold_hi      108.20           0.735           20.75            59.94            60.04
+ss_hot_lo       206.64           0.590           36.43            205.10           56.26
+ss_hot_hi       73.59            0.790           22.64            46.39            61.18
+ff_cold_lo      97.76            0.600           27.81            97.76            36.07
+ff_cold_hi      42.80            0.815           19.02            31.35            39.00
+ff_hot_lo       61.65            0.650           28.35            59.36            37.82
+ff_hot_hi       37.86            0.885           20.97            27.74            37.77
+ss_1v08         363.06           0.580           36.38            337.43           55.77
+==============  ===============  ==============  ===============  ===============  ===============
 
-The row is met at 13 corners and missed at ``ss_cold_lo``, where the peak is
-1743.5 Ohm at 0.56 V. At that corner the NMOS and the PMOS are both close to
-threshold near mid-rail, so the peak is narrow and well above the 0.6 V value.
-Without wiring resistance (the default ``parasitics = "c"``) the peak is
-1738.5 Ohm at ``ss_cold_lo`` and 119.45 Ohm at ``tt``. The wiring adds 12.4 Ohm
-at 0.3 V and ``tt``.
+The row is met at all 14 corners. The worst is 967.76 Ohm at ``ss_cold_lo``,
+where the NMOS and the PMOS are both close to threshold near mid-rail and the
+peak sits at 0.57 V. On the schematic
+(``signoff sim signoff/primitives.toml switch --schematic``, same commit) the
+peak at ``ss_cold_lo`` is 963.79 Ohm and the value at 0.3 V and ``tt`` is
+15.37 Ohm, so the wiring adds 4.0 Ohm at the peak and 8.7 Ohm at 0.3 V. The gate
+charges the 500 fF of the stage-2 capacitors on each side (Cs + Cf), which gives
+967.76 Ohm x 500 fF = 0.48 ns at the worst corner, within the 0.5 ns that the
+output-side switches are allowed.
 
-4. Finger Width and Size
-------------------------
+4. Sizing
+---------
 
-The NMOS finger width matters at ``ss_cold_lo``. Sweeps of the two devices
-alone (without dummies or wiring), run in ngspice with the ``mos_ss`` models at
--40 C and 1.08 V, gave the peaks in the following table.
+4.1 Finger width
+~~~~~~~~~~~~~~~~
+
+The NMOS finger width matters at ``ss_cold_lo``. Sweeps of the devices of the
+first 33/66 um estimate alone (without dummies or wiring), run in ngspice with
+the ``mos_ss`` models at -40 C and 1.08 V, gave the peaks in the following
+table.
 
 ===========  ===========  ================  ==========
 NMOS, PMOS   Fingers      Finger width      Peak
@@ -103,10 +109,74 @@ NMOS, PMOS   Fingers      Finger width      Peak
 
 At 0.55 V the 33 um NMOS alone measured 5097 Ohm with 3.3 um fingers and
 2448 Ohm with 8.25 um fingers, while the PMOS changed by less than 0.2 % between
-6.6 um and 9.4 um fingers. The grid cell therefore splits the 33 um NMOS into
-the fewest fingers of at most 10 um, four of 8.25 um. Meeting 1000 Ohm at
-``ss_cold_lo`` needs a gate of about 53 um and 106 um with 10 um fingers, which
-is interpolated between the last two rows and has not been drawn.
+6.6 um and 9.4 um fingers. The NMOS of an output-side gate is therefore split
+into the fewest fingers of at most 10 um. The first estimate,
+``tgate_lv_w33_r2_l0p13_fn4_fp8``, measured 1743.5 Ohm at ``ss_cold_lo`` after
+extraction and stays in the grid as a signed-off cell.
+
+4.2 Stage-2 sampling gate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Candidate gates were swept on their schematic netlists, which
+``TransmissionGate.netlist()`` writes with the end dummies. Each deck held the
+kit's ``mos_<process>`` library, the corner's temperature and supply, the
+candidate's netlist and the body of ``benches/switch.sp``, and was run with
+``ngspice -b`` on the library at commit 404f806. The script that wrote the decks
+is not in the repository. Every candidate was run at ``ss_cold_lo``, and the
+chosen gates also at the other 13 corners of the locked table and at ``sf`` and
+``fs`` with 1.08 V at -40 C and 85 C. The capacitances come from
+``gate_capacitance`` of section 6 at ``tt``, at commit ec84267.
+
+The following table gives a selection of the candidates, all at L = 0.13 um.
+
+=============  ===========  ===============  ===================  ==========  ==========
+NMOS, PMOS     Fingers      Finger width     Peak at              On          Off
+(um)                        (um)             ``ss_cold_lo``       (fF)        (fF)
+=============  ===========  ===============  ===================  ==========  ==========
+70, 70         7, 7         10, 10           1084.8 Ohm           314.3       110.8
+60, 90         6, 9         10, 10           1017.3 Ohm           329.6       131.6
+50, 117        5, 13        10, 9            973.2 Ohm            353.0       121.3
+56.4, 112.8    6, 12        9.4, 9.4         957.7 Ohm            356.1       149.9
+80, 80         8, 8         10, 10           949.2 Ohm            348.3       150.8
+81.9, 81.9     9, 9         9.1, 9.1         965.8 Ohm            347.6       119.8
+70, 86.94      7, 9         10, 9.66         963.8 Ohm            341.0       118.6
+=============  ===========  ===============  ===================  ==========  ==========
+
+At equal peak resistance the on capacitance varies by about 5 % over ratios
+from 1 to 2.5, and an NMOS of 10 um fingers gives the most conductance for its
+capacitance. The off capacitance depends on the finger counts. With an even
+count both end dummies and both outer diffusions lie on ``a``, while an odd
+count puts one of each on ``b``, which saves about 30 fF on the OTA side. The
+70/86.94 um gate has odd counts on both devices and was chosen because it has
+the least on capacitance of the candidates that stay below 965 Ohm on the
+schematic. The margin of 36 Ohm covers the wiring (4.0 Ohm, section 3) and
+leaves about 3 % of the limit. On the schematic its peaks at the skewed
+processes were 213.4 Ohm (``sf``, -40 C), 93.5 Ohm (``sf``, 85 C), 238.2 Ohm
+(``fs``, -40 C) and 100.9 Ohm (``fs``, 85 C), so ``ss_cold_lo`` stays the worst
+corner. The extracted figures at these corners are in the corner report.
+
+4.3 Stage-1 feedback gate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The feedback gate charges Cf1 (250 fF), so its on-resistance must stay below
+2000 Ohm for 0.5 ns. Half of the sampling gate (35/43.5 um) needs 5 NMOS
+fingers of 7 um and measured 2255 Ohm at ``ss_cold_lo`` on the schematic. The
+gate ``tgate_lv_w30_r1p75_l0p13_fn3_fp7`` keeps 10 um NMOS fingers (3 of them)
+and a 52.5 um PMOS in 7 fingers of 7.5 um, and measured 1879.4 Ohm on the
+schematic. Its extracted peak, from a copy of this bench that instantiates the
+feedback gate with ``parasitics = "rc"``, run with ``signoff sim`` at commit
+ec84267 in a temporary configuration, is given in the following table at the
+corners where it is highest.
+
+==============  ===============  ==============  ===========
+Corner          ``ron_max_ohm``  ``ron_peak_v``  R x 250 fF
+==============  ===============  ==============  ===========
+ss_cold_lo      1885.0           0.565           0.471 ns
+ss_1v08         693.24           0.565           0.173 ns
+fs_cold_lo      463.98           0.590           0.116 ns
+tt_cold_lo      436.82           0.560           0.109 ns
+sf_cold_lo      412.75           0.540           0.103 ns
+==============  ===============  ==============  ===========
 
 5. Hand Check
 -------------
@@ -116,7 +186,8 @@ small drain voltage the triode current is
 Id = k' W/L (Vgs - Vth - Vds/2) Vds, so k' W/L equals gm / Vds and the
 conductance is k' W/L (Vgs - Vth). Vth and gm are taken from an ngspice
 operating point of the two devices alone, 1 mV apart at 0.6 V. The deck below
-was run as ``ngspice -b switch_op.sp`` with ``PDK_ROOT`` set.
+was run as ``ngspice -b switch_op.sp`` with ``PDK_ROOT`` set, first with the
+33/66 um devices shown and then with ``w=70u ng=7`` and ``w=86.94u ng=9``.
 
 .. code-block:: text
 
@@ -139,22 +210,73 @@ was run as ``ngspice -b switch_op.sp`` with ``PDK_ROOT`` set.
 
 The following table gives the operating point and the estimate of each device.
 
-===================  ===============  ===============
-Quantity             NMOS             PMOS
-===================  ===============  ===============
-\|Vgs\|              0.6005 V         0.6005 V
-\|Vth\|              0.4780 V         0.5150 V
-gm                   52.68 uS         34.23 uS
-k' W/L               52.68 mA/V²      34.23 mA/V²
-k'                   207.5 uA/V²      67.4 uA/V²
-Square-law estimate  6.45 mS          2.93 mS
-gds of the model     5.26 mS          3.45 mS
-===================  ===============  ===============
+===================  ===============  ===============  ===============  ===============
+Quantity             NMOS 33 um       PMOS 66 um       NMOS 70 um       PMOS 86.94 um
+===================  ===============  ===============  ===============  ===============
+\|Vgs\|              0.6005 V         0.6005 V         0.6005 V         0.6005 V
+\|Vth\|              0.4780 V         0.5150 V         0.4723 V         0.5149 V
+gm                   52.68 uS         34.23 uS         115.34 uS        45.00 uS
+k' W/L               52.68 mA/V²      34.23 mA/V²      115.34 mA/V²     45.00 mA/V²
+k'                   207.5 uA/V²      67.4 uA/V²       214.2 uA/V²      67.3 uA/V²
+Square-law estimate  6.45 mS          2.93 mS          14.79 mS         3.85 mS
+gds of the model     5.26 mS          3.45 mS          11.85 mS         4.54 mS
+===================  ===============  ===============  ===============  ===============
 
-The two estimates add up to 9.38 mS, or 106.6 Ohm. The bench gives
-``ron_0v6_ohm`` = 114.17 Ohm at ``tt`` on the schematic
-(``signoff sim CONFIG switch --corner tt --schematic``), so the estimate is
-6.6 % low. Each device is within 25 % of the model's own gds, which is tight
-enough to catch a factor of two in the bench or in the cell, such as a device
-that is not connected. ``tests/test_tgate.py`` repeats this arithmetic on the
-recorded numbers.
+For the 33/66 um gate the two estimates add up to 9.38 mS, or 106.6 Ohm,
+against ``ron_0v6_ohm`` = 114.17 Ohm at ``tt`` on its schematic, so the estimate
+is 6.6 % low. For the 70/86.94 um gate they add up to 18.64 mS, or 53.6 Ohm,
+against 60.73 Ohm from ``signoff sim signoff/primitives.toml switch --corner tt
+--schematic`` at commit ec84267, so the estimate is 11.7 % low. Every device is
+within 25 % of the model's own gds, which is tight enough to catch a factor of
+two in the bench or in the cell, such as a device that is not connected.
+``tests/test_tgate.py`` repeats this arithmetic on the recorded numbers of the
+33/66 um gate.
+
+6. OTA-Side Capacitance
+-----------------------
+
+``andlay.sizing.switch_load.gate_capacitance(cell, state, corner)`` returns the
+small-signal capacitance in fF that a gate puts on its OTA-side terminal
+``a``. It reads the schematic netlist ``build/spice/<cell>.spice`` with its
+dummies, takes the process, supply and temperature of the corner from the
+locked limits file, and runs one AC point at 1 MHz in ngspice. Terminal ``a``
+is held at VDD / 2 with 1 V of AC, and the capacitance is the imaginary part of
+its current over 2 pi f. An on gate (``en`` at VDD, ``en_b`` at 0 V) leaves
+``b`` held only through 1 TOhm, so ``b`` follows ``a`` and the figure holds the
+whole gate, both diffusions and the channel. An off gate (``en`` at 0 V,
+``en_b`` at VDD) has ``b`` held at VDD / 2, as the capacitor side is held
+during the other phase. A missing cell file, a failed run or an output that is
+not one positive capacitance raises ``SwitchLoadError``.
+
+The figures below were made with
+``python3 -m andlay.sizing.switch_load tgate_lv_w70_r1p242_l0p13_fn7_fp9
+tgate_lv_w30_r1p75_l0p13_fn3_fp7`` at commit ec84267. The following table
+gives them in fF.
+
+==========================  ==============  ======  =======
+Gate                        Corner          On      Off
+==========================  ==============  ======  =======
+stage-2 sampling, 70/86.94  tt              340.98  118.58
+stage-2 sampling, 70/86.94  ss_cold_lo      285.51  121.12
+stage-2 sampling, 70/86.94  ff_hot_hi       356.95  116.07
+stage-1 feedback, 30/52.5   tt              206.86  76.17
+stage-1 feedback, 30/52.5   ss_cold_lo      177.52  77.85
+stage-1 feedback, 30/52.5   ff_hot_hi       214.59  74.48
+==========================  ==============  ======  =======
+
+Both gates are on while stage 1 amplifies and off while stage 2 amplifies, so
+at ``tt`` they add 547.8 fF to the stage-1 load and 194.8 fF to the stage-2
+load. The first estimate of Cother,1 was 450 fF for all of its parts.
+
+The schematic counts each end dummy with diffusions of its own, while in the
+layout a dummy shares its inner diffusion with the outer finger, and it holds
+no wiring. The extracted netlists (``signoff extract signoff/primitives.toml``
+for both cells, then the command above with ``--corners tt --spice
+build/extracted``) gave 293.28 fF on and 137.40 fF off for the sampling gate
+and 193.93 fF on and 94.51 fF off for the feedback gate at ``tt``.
+
+``tests/test_switch_load.py`` compares the off figure of the feedback gate at
+``tt`` with the sum of the junction (``cjd``, ``cjs``) and overlap (``cgdol``,
+``cgsol``) capacitances that ngspice reports at the operating point for every
+device terminal on ``a``. The two agree within 1 %, and the off channel terms
+are below 1e-26 F.
