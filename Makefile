@@ -6,12 +6,14 @@ PYTHON       ?= python3
 KLAYOUT      ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS      := signoff/primitives.toml
+TABLES       := build/gmid
+GMID_JOBS    ?=
 
 export KLAYOUT_PATH
 
-.PHONY: all install build test unit structure signoff clean kit pictures
+.PHONY: all install build tables test unit structure signoff clean kit pictures
 
-all: install build
+all: install build tables
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -22,6 +24,13 @@ kit:
 build: kit
 	rm -rf build/gds build/spice build/expects
 	$(KLAYOUT) -zz -r andlay/build.py -rd root=$(CURDIR)
+
+tables: $(TABLES)/built
+
+$(TABLES)/built: andlay/sizing/tables.py | kit
+	rm -f $@
+	$(PYTHON) -m andlay.sizing.tables --out $(TABLES) $(if $(GMID_JOBS),--jobs $(GMID_JOBS))
+	touch $@
 
 pictures: kit
 	$(KLAYOUT) -zz -r andlay/pictures.py -rd root=$(CURDIR)
