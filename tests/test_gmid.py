@@ -253,6 +253,13 @@ def test_table_without_a_key(tmp_path):
         load("nmos", "tt", 27, broken(tmp_path, data))
 
 
+def test_table_without_its_finger_width(tmp_path):
+    data = fixture_copy()
+    del data["WIDTH"]
+    with pytest.raises(TableError, match="lacks WIDTH"):
+        load("nmos", "tt", 27, broken(tmp_path, data))
+
+
 def test_table_of_the_wrong_shape(tmp_path):
     data = fixture_copy()
     data["GM"] = data["GM"][:, :-1]
@@ -467,3 +474,83 @@ def test_table_matches_an_operating_point(probe_tables, tmp_path, device):
               f"error {100 * (values[key] * width / direct[key] - 1):+.4f} %")
     for key in ("ID", "GM", "GDS", "CGG"):
         assert values[key] * width == pytest.approx(direct[key], rel=0.02), key
+
+
+# Several 5 um fingers follow the table. PSP103 adds the gate fringe once a device,
+# so their CGG for each um is lower, and fingers of another width carry another
+# NMOS current for each um.
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_fingers_of_the_table_width_follow_it(probe_tables, tmp_path, device):
+    table = load(device, "tt", 27, probe_tables)
+    assert table.finger == tables.WIDTH
+    values = table.point(*PROBE_BIAS)
+    direct = operating_point(tmp_path, device, PROBE_BIAS[0], *PROBE_BIAS[1:], 4 * table.finger, 4)
+    for key in ("ID", "GM", "GDS", "CGG"):
+        print(f"{device} 4 fingers of {table.finger:g} um {key:3s} error "
+              f"{100 * (values[key] * 4 * table.finger / direct[key] - 1):+.3f} %")
+    for key in ("ID", "GM", "GDS"):
+        assert values[key] * 4 * table.finger == pytest.approx(direct[key], rel=0.01), key
+    assert direct["CGG"] < values["CGG"] * 4 * table.finger < 1.2 * direct["CGG"]
+
+
+@pytest.mark.parametrize("finger, sign", [(2.0, -1), (10.0, +1)])
+def test_nmos_fingers_of_another_width_differ(probe_tables, tmp_path, finger, sign):
+    values = load("nmos", "tt", 27, probe_tables).point(*PROBE_BIAS)
+    direct = operating_point(tmp_path, "nmos", PROBE_BIAS[0], *PROBE_BIAS[1:], finger, 1)
+    error = direct["ID"] / (values["ID"] * finger) - 1
+    print(f"nmos one finger of {finger:g} um ID per um against the table {100 * error:+.2f} %")
+    assert sign * error > 0.05
+
+
+# ------------------------------------------------------------------------------
+# Capacitances against a small-signal AC analysis
+# ------------------------------------------------------------------------------
+
+def ac_capacitance(folder, device, length, gate, drain, body, node):
+    """Capacitance into the gate or drain of one 5 um finger, from a 1 MHz AC analysis."""
+    sign = 1.0 if device == "nmos" else -1.0
+    models = os.path.join(os.environ["PDK_ROOT"], tables.MODELS)
+    excited = {"g": (1, 0), "d": (0, 1)}[node]
+    deck = "\n".join([
+        f"* small-signal capacitance of sg13_lv_{device}",
+        f".lib {models}/models/cornerMOSlv.lib mos_tt",
+        ".temp 27",
+        f"vg g 0 dc {sign * gate} ac {excited[0]}",
+        f"vd d 0 dc {sign * drain} ac {excited[1]}",
+        f"vb b 0 dc {-sign * body}",
+        f"x1 d g 0 b sg13_lv_{device} w={tables.WIDTH:g}u l={length}u ng=1",
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {models}/osdi/psp103.osdi",
+        "ac lin 1 1e6 1e6",
+        f"let capacitance = -imag(v{node}#branch) / (2 * pi * 1e6)",
+        "print capacitance",
+        ".endc",
+        ".end",
+        ""])
+    (folder / "ac.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    found = re.search(r"^capacitance\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or found is None:
+        pytest.fail(f"ngspice AC run failed ({result.returncode}):\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_gate_capacitance_matches_an_ac_analysis(probe_tables, tmp_path, device):
+    table = load(device, "tt", 27, probe_tables)
+    stored = table.point(*PROBE_BIAS)["CGG"] * tables.WIDTH
+    measured = ac_capacitance(tmp_path, device, *PROBE_BIAS, "g")
+    print(f"{device} CGG table {stored:.5e}  ac {measured:.5e}  error {100 * (stored / measured - 1):+.3f} %")
+    assert stored == pytest.approx(measured, rel=0.01)
+
+
+# The AC drain current also holds gm times the gate resistance times Cgd, which is a
+# property of the gate connection, so CDD is allowed to sit a few percent low.
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_drain_capacitance_matches_an_ac_analysis(probe_tables, tmp_path, device):
+    table = load(device, "tt", 27, probe_tables)
+    stored = table.point(*PROBE_BIAS)["CDD"] * tables.WIDTH
+    measured = ac_capacitance(tmp_path, device, *PROBE_BIAS, "d")
+    print(f"{device} CDD table {stored:.5e}  ac {measured:.5e}  error {100 * (stored / measured - 1):+.3f} %")
+    assert 0.94 * measured <= stored <= 1.01 * measured

@@ -54,7 +54,8 @@ def load(device, process, temp, folder="build/gmid"):
     if not isinstance(data, dict):
         raise TableError(f"gm/ID table {path} holds a {type(data).__name__}, not a dict")
 
-    missing = [key for key in (*AXES, *QUANTITIES, "W", "TEMP", "DEVICE", "PROCESS", "MODEL") if key not in data]
+    missing = [key for key in (*AXES, *QUANTITIES, "W", "WIDTH", "TEMP", "DEVICE", "PROCESS", "MODEL")
+               if key not in data]
     if missing:
         raise TableError(f"gm/ID table {path} lacks {', '.join(missing)}")
 
@@ -87,11 +88,16 @@ def load(device, process, temp, folder="build/gmid"):
 # ------------------------------------------------------------------------------
 
 class Table:
-    """One device at one corner; values per um of width, lengths in um."""
+    """One device at one corner; values per um of width, lengths in um.
+
+    The values hold for fingers of the simulated width (``finger``, um) in any
+    number. Fingers of another width carry another current for each um.
+    """
 
     def __init__(self, path, axes, data):
         self.path = path
         self.axes = axes
+        self.finger = float(data["WIDTH"])
         self.device = data["DEVICE"]
         self.process = data["PROCESS"]
         self.temp = float(data["TEMP"]) - 273.15
