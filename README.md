@@ -14,6 +14,10 @@ The two commands below build everything from source and run every test.
 | `make`      | installs the Python package, then draws every layout and writes every netlist into build/ |
 | `make test` | runs `make`, the unit tests, then `signoff run` on each configuration, whole |
 
+`make` also builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid (18 tables,
+about 20 CPU minutes and 0.9 GB). `make tables GMID_JOBS=2` builds them alone on two ngspice
+processes.
+
 `make pictures` writes a PNG view of every built cell into build/pictures.
 
 The tools below must be on the PATH. They are part of the machine image, not of this repository.
@@ -50,7 +54,17 @@ signoff/primitives.toml, named from its parameters, such as `diffpair_p_w3_l0p3_
 | Path | Contents |
 |------|----------|
 | andlay/ | technology data, PCell access, drawing helpers, primitives, build, structure check |
+| andlay/sizing/ | gm/ID table generator and reader, switch load |
 | benches/ | ngspice decks of the characterisation benches |
 | signoff/ | configurations, copies of the locked specification, open items |
 | tests/ | unit tests, grid points (cases/), fault patches (faults/) |
 | doc/ | design review table and bench notes |
+
+## 4. gm/ID tables
+
+`andlay.sizing.lookup` reads the tables through pygmid's `Lookup`, after checking that every
+length, voltage and ratio lies inside the table, since pygmid extrapolates without a warning.
+pygmid does not serve the inverse lookup: its `look_upVGS` prints a warning and returns NaN
+for a gm/ID above the peak, so `Table.vgs` solves for VGS on the table's own interpolated
+curve with numpy. The tables, their grid and their measured error are described in
+doc/gmid_tables.rst.
