@@ -8,12 +8,13 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS      := signoff/primitives.toml
 TABLES       := build/gmid
 GMID_JOBS    ?=
+SIZING_JOBS  ?= $(shell nproc)
 
 export KLAYOUT_PATH
 
-.PHONY: all install build tables test unit structure signoff clean kit pictures
+.PHONY: all install build tables sizing sizing-check test unit structure signoff clean kit pictures
 
-all: install build tables
+all: install build tables sizing-check
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -31,6 +32,13 @@ $(TABLES)/built: andlay/sizing/tables.py | kit
 	rm -f $@
 	$(PYTHON) -m andlay.sizing.tables --out $(TABLES) $(if $(GMID_JOBS),--jobs $(GMID_JOBS))
 	touch $@
+
+# the full search takes minutes; make runs only the check of the committed sizes
+sizing: tables build
+	$(PYTHON) -m andlay.sizing.ota --jobs $(SIZING_JOBS) --write cells/ota/sizes.spice --doc doc/sizing_corners.rst
+
+sizing-check: tables build
+	$(PYTHON) -m andlay.sizing.ota --jobs $(SIZING_JOBS) --check cells/ota/sizes.spice
 
 pictures: kit
 	$(KLAYOUT) -zz -r andlay/pictures.py -rd root=$(CURDIR)

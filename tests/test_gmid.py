@@ -308,7 +308,7 @@ def test_full_grid_reaches_the_edges():
     axes = tables.FULL.axes()
     assert axes["VGS"][0] == 0.0 and axes["VGS"][-1] == pytest.approx(1.32)
     assert axes["VDS"][0] == 0.0 and axes["VDS"][-1] == pytest.approx(1.32)
-    assert axes["VSB"][0] == 0.0 and axes["VSB"][-1] == pytest.approx(0.5)
+    assert axes["VSB"][0] == 0.0 and axes["VSB"][-1] == pytest.approx(1.0)
     assert 0.05 in np.round(axes["VDS"], 6) and 0.1 in np.round(axes["VDS"], 6)
     assert list(axes["L"]) == [0.13, 0.2, 0.3, 0.5, 1.0, 2.0]
 

@@ -25,6 +25,14 @@ length       = 0.13
 fingers      = 3
 pmos_fingers = 7
 
+# stage-2 feedback gate
+[[point]]
+width        = 20.0
+ratio        = 1.75
+length       = 0.13
+fingers      = 2
+pmos_fingers = 5
+
 # first estimate of the sampling gate, 8.25 um fingers
 [[point]]
 width        = 33.0
