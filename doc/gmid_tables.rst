@@ -49,12 +49,16 @@ VGS    0 V to 1.32 V       7.5 mV to 0.15 V, 6.25 mV to 0.6 V, 7.5 mV to 0.75 V,
 VDS    0 V to 1.32 V       10 mV to 0.05 V, 5 mV to 0.25 V, 10 mV to 0.4 V,            92
                            15 mV to 0.55 V, 30 mV to 0.7 V, 20 mV to 0.72 V,
                            40 mV to 1.32 V
-VSB    0 V to 0.5 V        30 mV to 0.3 V, 40 mV to 0.5 V                              16
+VSB    0 V to 1 V          30 mV to 0.36 V, 40 mV to 1 V                               29
 =====  ==================  ==========================================================  ======
+
+VSB reaches 1 V so that every OTA device with its body on a rail and its
+source well off it, such as the NMOS inputs of the PMOS-side boosters, lies
+inside the table.
 
 Each table is a pickled dict in the layout that pygmid's ``Lookup`` loads. The
 axes ``L`` (um), ``VGS``, ``VDS`` and ``VSB`` (V) are 1-D float64 arrays. Every
-quantity is a float32 array of shape (6, 137, 92, 16) in the order L, VGS, VDS,
+quantity is a float32 array of shape (6, 137, 92, 29) in the order L, VGS, VDS,
 VSB. The stored quantities and the PSP103 operating-point values they are made
 of are listed in the following table.
 
@@ -126,18 +130,19 @@ gives the target back.
 ----------------------
 
 The error was measured at grid midpoints by ``python3 -m andlay.sizing.tables
---out build/gmid --check --jobs 3``, on the tables that ``make tables
-GMID_JOBS=2`` built at commit b03c5e0. For every table and length the check
-simulates the device at points half a step away from the grid, along VGS,
+--out build/gmid --check --devices nmos pmos --processes tt ss ff --temps 85
+--jobs 4``, on the tables that ``make tables GMID_JOBS=6`` built with the VSB
+axis of section 2, at the commit of this note. For every table and length the
+check simulates the device at points half a step away from the grid, along VGS,
 VDS or VSB alone and at the centres of the grid cells (half a step along all
 three). It compares the table read through ``load`` and pygmid with those
 direct values. The design region is the strong-inversion side of the gm/ID
-peak with gm/ID from 5 S/A to 25 S/A, VSB from 0 V to 0.5 V and VDS from
+peak with gm/ID from 5 S/A to 25 S/A, over the whole VSB axis and VDS from
 0.1 V to 1.32 V. The triode strip, VDS from 0.05 V to 0.1 V, is listed apart
 because the sizing reads GDS there at the output extremes.
 
-The worst errors over the 18 tables and their six lengths are listed in the
-following table, with the place of the worst error in the design region
+The worst errors over the six tables at 85 C and their six lengths are listed in
+the following table, with the place of the worst error in the design region
 (table, then L, VGS, VDS and VSB).
 
 ======  ========  ======  ======  ======================================================
@@ -145,29 +150,36 @@ Offset  Quantity  Design  Triode  Worst design point
 ======  ========  ======  ======  ======================================================
 VGS     ID        0.44 %  0.44 %  ``nmos_ff_85``, 0.2 um, 0.0862 V, 0.215 V, 0.27 V
 VGS     GM        0.44 %  0.44 %  ``nmos_ff_85``, 0.2 um, 0.0788 V, 0.28 V, 0.24 V
-VGS     GDS       0.97 %  0.74 %  ``pmos_ss_-40``, 2 um, 0.7575 V, 0.245 V, 0.5 V
-VGS     CGG       0.08 %  0.09 %  ``nmos_ff_85``, 2 um, 0.1313 V, 1.32 V, 0.5 V
-VDS     ID        0.03 %  0.09 %  ``pmos_ff_-40``, 2 um, 0.5375 V, 0.1025 V, 0.46 V
-VDS     GM        0.05 %  0.10 %  ``nmos_ff_-40``, 2 um, 0.5938 V, 0.255 V, 0.5 V
-VDS     GDS       0.66 %  0.79 %  ``pmos_ff_-40``, 2 um, 0.375 V, 0.1025 V, 0 V
-VDS     CGG       0.04 %  0.03 %  ``nmos_ff_-40``, 2 um, 0.5563 V, 0.255 V, 0.46 V
-VSB     ID        0.42 %  0.42 %  ``pmos_tt_85``, 0.2 um, 0.1938 V, 0.1 V, 0.32 V
-VSB     GM        0.40 %  0.41 %  ``pmos_tt_85``, 0.2 um, 0.1938 V, 0.1 V, 0.32 V
-VSB     GDS       0.71 %  0.73 %  ``pmos_tt_85``, 2 um, 0.3063 V, 0.445 V, 0.32 V
-VSB     CGG       0.05 %  0.07 %  ``pmos_ss_85``, 2 um, 0.35 V, 0.1 V, 0.32 V
-centre  ID        0.82 %  0.81 %  ``pmos_ff_85``, 0.2 um, 0.1462 V, 0.2025 V, 0.32 V
-centre  GM        0.80 %  0.80 %  ``pmos_ff_85``, 0.2 um, 0.1462 V, 0.2175 V, 0.32 V
-centre  GDS       2.01 %  2.23 %  ``pmos_tt_-40``, 2 um, 0.4594 V, 0.1025 V, 0.32 V
-centre  CGG       0.12 %  0.15 %  ``nmos_ff_85``, 2 um, 0.1163 V, 0.1025 V, 0.32 V
+VGS     GDS       0.86 %  0.46 %  ``pmos_ss_85``, 2 um, 0.7575 V, 0.27 V, 1 V
+VGS     CGG       0.08 %  0.09 %  ``nmos_ff_85``, 2 um, 0.1462 V, 1.32 V, 0.68 V
+VDS     ID        0.04 %  0.08 %  ``pmos_ss_85``, 0.13 um, 0.4688 V, 0.74 V, 1 V
+VDS     GM        0.04 %  0.08 %  ``nmos_ff_85``, 2 um, 0.525 V, 0.255 V, 0.96 V
+VDS     GDS       0.57 %  0.40 %  ``pmos_ss_85``, 2 um, 0.5938 V, 0.255 V, 0 V
+VDS     CGG       0.03 %  0.02 %  ``nmos_ff_85``, 2 um, 0.5 V, 0.255 V, 1 V
+VSB     ID        0.39 %  0.40 %  ``pmos_tt_85``, 0.2 um, 0.2188 V, 0.1 V, 0.38 V
+VSB     GM        0.38 %  0.39 %  ``pmos_tt_85``, 0.2 um, 0.2188 V, 0.1 V, 0.38 V
+VSB     GDS       0.67 %  0.46 %  ``pmos_tt_85``, 2 um, 0.3187 V, 0.445 V, 0.38 V
+VSB     CGG       0.05 %  0.06 %  ``pmos_ss_85``, 2 um, 0.3625 V, 0.1 V, 0.38 V
+centre  ID        0.80 %  0.80 %  ``pmos_ff_85``, 0.2 um, 0.1462 V, 0.1275 V, 0.38 V
+centre  GM        0.79 %  0.78 %  ``pmos_ff_85``, 0.2 um, 0.1462 V, 0.1275 V, 0.38 V
+centre  GDS       1.48 %  1.22 %  ``pmos_ss_85``, 2 um, 0.7575 V, 0.265 V, 0.98 V
+centre  CGG       0.12 %  0.15 %  ``nmos_ff_85``, 2 um, 0.1313 V, 0.1025 V, 0.42 V
 ======  ========  ======  ======  ======================================================
 
 ID, GM and CGG stay within 1% over the whole region, cell centres included.
-GDS stays within 1% half a step along any one axis. At the cell centres the
-three errors add, and GDS reaches 2.0% (2.2% in the triode strip) for
-L = 2 um at -40 C near VDS = 0.1 V, where it falls exponentially with VDS and
-rises exponentially with VGS. The error falls with the square of the step, so
-halving it would take about 2.8 times the points. The check took 23 min and
-73 CPU minutes on 3 processes.
+GDS stays within 1% half a step along any one axis, and at the cell centres,
+where the three errors add, it reaches 1.5%. The check took 12 min 56 s and
+53 CPU minutes on 4 processes.
+
+The tables at -40 C and 27 C were not checked again. The earlier check of all
+18 tables, at commit b03c5e0 with a VSB axis of 30 mV steps to 0.3 V and 40 mV
+steps to 0.5 V, found errors along VGS and VDS within 0.11 point of those above, and
+GDS up to 2.0% (2.2% in the triode strip) at the cell centres for L = 2 um at
+-40 C near VDS = 0.1 V, where it falls exponentially with VDS and rises
+exponentially with VGS. Two interim VSB axes were also checked at 85 C during
+this work: steps of 50 mV to 0.6 V and 0.1 V to 1 V gave 2.0% in ID half a
+step along VSB near 0.65 V, and steps of 40 mV from 0 V gave 1.1% in ID at the
+cell centres near 0.02 V, which is why the axis keeps 30 mV steps to 0.36 V.
 
 4. Comparison with ngspice
 --------------------------
@@ -203,12 +215,14 @@ pmos    CDD, AC    3.909 fF    3.910 fF    -0.005 %
 5. Build time and size
 ----------------------
 
-``make tables GMID_JOBS=2`` at commit b03c5e0 took 9 min 37 s and
-19.3 CPU minutes (1028 s user and 129 s system time) on the session's
-machine, which other jobs were loading at the time (load average about 4).
-Each table is 53 MB and the 18 tables take 915 MB in ``build/gmid``. The peak
-memory of one process was 293 MB. The midpoint check of section 3 costs about
-four times the CPU time of the build and is not part of ``make``.
+``make tables GMID_JOBS=6`` at the commit of this note took 6 min 57 s and
+40.8 CPU minutes (2172 s user and 273 s system time) on the session's
+machine, while other jobs used two to three more cores. Each table is 96.5 MB
+and the 18 tables take 1.7 GB in ``build/gmid``. The peak memory of one
+process was not measured again; with the VSB axis of 16 points it was 293 MB.
+The midpoint check of section 3 costs about four times the CPU time of the
+build and is not part of ``make``. The time of the build on 2 cores in CI is
+kept in ``doc/ci_budget.rst``.
 
 6. Limits
 ---------
