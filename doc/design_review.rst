@@ -10,8 +10,12 @@ Design review
 The design review of the architecture was held on the plan before any design work. The
 table below lists findings 1 to 11 of the design review of the architecture, cases 12 and 13,
 which came from a later reading of the andlay architecture and were worked out on paper without
-simulation, and case 14, found while the first primitives were taken through LVS. Each row gives the fix now in the plan, or the reason for none, and the test or run
-that covers it, and the status says whether that test exists today.
+simulation, and case 14, found while the first primitives were taken through LVS. Cases 15
+to 31 come from the review of the OTA sizing of release 0.2, held by a helper that had no
+part in the sizing and was given the issue, the locked specification, the plan and the
+changed files; it read them and ran its own ngspice decks of the sized netlist, which were
+not kept. Each row gives the fix now in the plan or the design, or the reason for none, and
+the test or run that covers it, and the status says whether that test exists today.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +56,7 @@ that covers it, and the status says whether that test exists today.
        Stage-1 mode is sized for the least current that settles at the worst corner with 10 to
        15% margin, and a fault that still settles stays in as a listed miss.
      - The extra-branch fault, after the faulted case is worked out in the sizing report.
-     - Not yet
+     - Worked out in ``doc/sizing.rst``, section 5; the fault entry is not yet written (see 15)
    * - 4
      - The dummy rule wanted both diffusions of a dummy on one rail, which every correct ABBA
        pair, transmission gate and cascode breaks. The mos row had no ring, cells without
@@ -84,7 +88,8 @@ that covers it, and the status says whether that test exists today.
        pair, and the budget takes the time constants of the phase margin and a corner factor.
      - The sizing report compared with the settle bench at tt, and the settling rows at 14
        corners.
-     - Not yet
+     - The sizing report exists and is compared with a transistor-level probe at 14 corners
+       (``doc/sizing.rst``, section 4); the settle bench is not yet written
    * - 7
      - Each folding sink carried exactly the tail current, so a full-scale step left one cascode
        with no current. Its booster then drove the gate toward ground and took 9 to 15 ns to
@@ -105,7 +110,8 @@ that covers it, and the status says whether that test exists today.
        its cascode gate at every corner.
      - The operating-point check of the openloop bench, with every device saturated by at least
        50 mV at 14 corners.
-     - Not yet
+     - The sizing solves each booster output at its cascode gate at 14 corners; the openloop
+       bench is not yet written
    * - 9
      - At a full-scale input with D = +-3 every DAC unit is switched to a reference equal to VIN,
        so the Cs units hold no charge. A missing unit then left only the finite-gain error of
@@ -132,7 +138,8 @@ that covers it, and the status says whether that test exists today.
      - No design change for the unity-gain frequency, because ``ugf_stage1`` is a stretch row
        that gates nothing and prints as unmet until it is reached. The fixed-current arithmetic is
        corrected in the andlay architecture, section 4.
-     - The ``ugf_stage1`` figure of the openloop bench.
+     - The ``ugf_stage1`` figure of the openloop bench. The sizing probe measured 107 to
+       156 MHz, listed as a predicted miss.
      - Not yet
    * - 12
      - The gain error is measured only at zero residue, where the finite-gain error is zero at any
@@ -163,3 +170,168 @@ that covers it, and the status says whether that test exists today.
        how each dummy is tied. The dummies stay in the simulated netlists, as they do in silicon.
      - LVS of every grid cell in ``signoff/primitives.toml``.
      - Covered now
+   * - 15
+     - The planted fault that halves the extra branch cannot fail ``settling_stage1``: with the
+       current ratio at or below 0.8 the extra branch is about a quarter of the stage-1 current,
+       and the halved design still settles (model 42.2 ns at ff_hot_lo, probe 0.055% and review
+       transient 0.074% at 45 ns at ss_hot_lo). The halved branch raises the current ratio to
+       0.846 to 0.860 in the model and the probe.
+     - Serious
+     - No sizing fixes it, because fewer extra units break the ratio row first. The fault keeps its
+       settling entry as a listed miss and gets a second entry that expects ``current_ratio``; the
+       plan's section 8.6 names settling only, and this row records the change.
+     - Both fault entries in ``signoff/ota.toml`` once the settle and modes benches exist.
+     - Not yet (``andlay:fault_extra_branch``)
+   * - 16
+     - A slow booster doublet sets the last 0.1% at ss_hot_lo, where the model is optimistic (34.3
+       ns against 38.1 ns in the probe and 38.4 ns in the review). The booster unity-gain frequency
+       is only 1.3 to 1.5 times the closed-loop bandwidth at the hot corners, and the model takes
+       the nominal compensation capacitors at every corner.
+     - Moderate
+     - None in this release: the worst error at 45 ns is 0.045% in the probe and 0.061% in the
+       review, against 0.1%. Raising the booster unity-gain frequency to twice the closed-loop
+       bandwidth, below the fold pole, goes with the settle bench.
+     - The settle bench at ss_hot_lo, reading the error at 45 ns; the probe of ``doc/sizing.rst``.
+     - Not yet (``andlay:booster_doublet``)
+   * - 17
+     - The sizing model slewed each output at the whole tail current over the load, twice the real
+       rate, and the load-sizing note said that the design does not slew.
+     - Moderate
+     - Fixed: each output slews at half the tail current (``step_time``), and
+       ``doc/load_sizing.rst`` section 3 now gives 2.5 to 4.4 ns of slewing and the 362 uA tail
+       that the reference's rule would ask for. The sizes did not change.
+     - ``test_step_time_slews_each_output_at_half_the_tail``, and the probe's steepest output slope
+       against the model in ``doc/sizing.rst``, section 4.
+     - Covered now
+   * - 18
+     - The booster clamps do not clamp. In the review's overdrive operating point at tt the NMOS-
+       side booster output reached 1.126 V and the PMOS-side one 0.101 V, about 0.1 V from the
+       rails, and recovery would take about 50 ns.
+     - Moderate
+     - None in this release. A clamp that carries the booster's 10 uA within 150 mV of the nominal
+       gate voltage would conduct enough at the nominal point to cost much of the booster gain.
+       Normal steps keep at least 54% of each cascode current (review transients), so the clamps
+       matter at overload and start-up.
+     - An overdrive-and-recovery transient of the OTA.
+     - Not yet (``andlay:booster_clamp``)
+   * - 19
+     - The folding sink over tail reads 1.251 in the review's operating point at ss_cold_hi in
+       stage-2 mode, against the target of 1.25 and 1.280 in the model. The sinks sit at 0.225 V
+       while the master diode sits at 0.342 V.
+     - Moderate
+     - None in this release, because the target is met in simulation. A master biased at the sinks'
+       drain voltage is a bias change for the OTA netlist issue; a higher design ratio costs
+       current ratio.
+     - The transistor-level sink ratio at 14 corners and the cascode-current watch of the settle
+       bench.
+     - Not yet (``andlay:ota_checks``)
+   * - 20
+     - The gain at the output extremes has a thin margin and the model reads it 1.7 to 3.1 dB high:
+       79.5 dB in the probe at ss_hot_lo in stage 1. With each output at VCMO +- 0.25 V the model
+       gives 68.6 dB there, so ``output_swing`` (1.0 V) is predicted missed.
+     - Moderate
+     - None: the gain row (72 dB) holds with 7.5 dB to spare in the probe, and ``output_swing`` is
+       a stretch row, listed as a predicted miss.
+     - The openloop bench at the hot corners with the outputs at VCMO +- 0.2 V.
+     - Not yet (``andlay:ota:output_swing``)
+   * - 21
+     - The switched-capacitor CMFB senses through 50 + 12.5 fF into about 1.2 pF of load-device
+       gate, and the vcm replica does not track the CMFB branch current, so the output common mode
+       is off by -16.7 to +11.6 mV in the review's evaluation of the model and moves about 10 mV at
+       each mode change.
+     - Moderate
+     - For the CMFB issue: a vcm generator from a half-circuit replica and a higher sense ratio.
+       ``cmfb_error`` (5 mV, stretch) is listed as a likely miss.
+     - The cmfb bench's error in both modes and its recovery after a mode change.
+     - Not yet (``andlay:ota:cmfb_error``)
+   * - 22
+     - Many devices are drawn in fingers other than the 5 um of the gm/ID tables (8 um PMOS units,
+       2 um and narrower NMOS devices), and the PMOS loads keep 52 to 55 mV in the review's
+       operating points at the hot low-supply corners against 61 to 63 mV in the model.
+     - Moderate
+     - None in this release; the limits of the tables are stated in ``doc/sizing.rst`` and the
+       probe checks every device's margin. Tables at the drawn finger widths go with the OTA
+       layout.
+     - Transistor-level margins of 50 mV at 14 corners.
+     - Not yet (``andlay:ota_checks``)
+   * - 23
+     - The stage-2 feedback gate is redundant: the bottom plate of Cf2 is on the OTA output in both
+       phases. Without it and Cf2's sampling gate, the review's model evaluation lowers the loads
+       by about 160 and 190 fF, and stage 2 settles with 24 tail units.
+     - Moderate
+     - None in this release, because it changes the MDAC plan (section 6); it gets its own review
+       with the MDAC netlist.
+     - The sizing run and the settle bench after the change.
+     - Not yet (``andlay:cf2_gate``)
+   * - 24
+     - Checks that could not fail: ``python3 -m andlay.sizing.ota`` returned 0 with a missed
+       target, ``clamp_mv`` was required and never read, and the corner table's margin column took
+       in the switches.
+     - Moderate
+     - Fixed: a missed target makes the command fail, the clamp limit is the design value
+       ``clamp_share``, and the column is the headroom of the devices held to saturation.
+     - ``test_a_missed_target_fails_the_command``, ``test_clamp_share_just_past_its_limit_fails``
+       and ``test_no_device_held_to_saturation_fails``.
+     - Covered now
+   * - 25
+     - The sizing departs from the plan's section 4 and 2.4: input pairs of 0.13 um (plan 0.3 um),
+       Cother of 1289 and 1027 fF (450 and 350 fF), effective loads of 1.98 and 1.38 pF (1.16 and
+       0.66 pF), tails of 210 and 140 uA (175 and 100 uA), supply of 0.83 and 0.62 mA (0.59 and
+       0.40 mA), a current ratio of 0.75 (0.68), gates of 70/86.9, 30/52.5 and 20/35 um (about
+       53/106 um) and a sink design ratio of 1.40 (1.25).
+     - Moderate
+     - The values and their reasons are in ``doc/load_sizing.rst`` and ``doc/sizing.rst``, and this
+       row records them as the deviations from the plan, whose text is not kept in this repository.
+       The pair-density comment of ``cells/ota/design.toml`` now gives gm/ID of about 20.
+     - ``make sizing-check`` at 14 corners.
+     - Covered now
+   * - 26
+     - A closed-loop transient of 600 ns took 34 to 42 s of CPU in the review on the schematic, and
+       the switched-capacitor CMFB needs about 1.5 us to settle from zero, so the plan's 20 s for a
+       settle run on the extracted netlist is unlikely to hold.
+     - Moderate
+     - For the settle bench: start from a solved operating point and time every bench on 2 cores
+       (see 10).
+     - The CI timing record.
+     - Not yet (``andlay:ci_budget``)
+   * - 27
+     - Stage 1 settles with 24% margin in the model and 18% in the probe, above the 10 to 15%
+       target, because the current ratio sets the extra branch.
+     - Minor
+     - None: the current-ratio row binds first. Listed as a predicted miss of a sizing target.
+     - ``doc/sizing.rst``, sections 2 and 3.
+     - Not yet (``andlay:stage1_margin``)
+   * - 28
+     - Sizes that the primitives cannot draw as they are: input pair 2 has 11 fingers a side, the
+       sinks 80 and the tail switch 74 fingers, above a row's 64. The binding ``pair_offset_sigma``
+       row measures a 3 um by 0.3 um pair, not the sized pairs of 0.13 um.
+     - Minor
+     - For the OTA layout: split long rows and round the pair to its unit. The offset of the sized
+       pairs is measured by the mc bench.
+     - DRC and LVS of the OTA layout, and the mc bench.
+     - Not yet (``andlay:ota_layout``)
+   * - 29
+     - The phase margin at the stage-1 crossover is about 80 degrees in the review's AC run at tt,
+       against 85 in the model, which leaves out the cascode source junction, the booster input
+       gate and the feedback-gate resistance.
+     - Minor
+     - None: the 60 degree row holds. The limits are written in ``doc/sizing.rst``, section 7.
+     - The loop bench.
+     - Not yet
+   * - 30
+     - No total noise budget: kT/C of 91 uV and an input noise of up to 90 uV together exceed the
+       113 uV of quantisation noise, about 10.4 effective bits.
+     - Minor
+     - A noise budget goes with the noise bench.
+     - The noise bench.
+     - Not yet (``andlay:ota:input_noise``)
+   * - 31
+     - Smaller risks: the extra-branch devices dump charge at each mode change (about 25 mV of
+       common-mode kick, estimated), one 70 um gate stands for four sampling gates in Cother, a 1
+       TOhm DC path on a summing node lets the pair leakage move its bias, and tests had time
+       limits in seconds.
+     - Minor
+     - Test time limits removed. The others go to the modes and cmfb benches, the MDAC netlist and
+       the bench rule that DC paths stay at 100 MOhm or less.
+     - The modes and cmfb benches and the MDAC netlist.
+     - Not yet

@@ -178,6 +178,24 @@ tt_cold_lo      436.82           0.560           0.109 ns
 sf_cold_lo      412.75           0.540           0.103 ns
 ==============  ===============  ==============  ===========
 
+4.4 Stage-2 feedback gate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage-2 feedback gate charges Cf2 (125 fF), so its on-resistance may reach
+4000 Ohm for 0.5 ns. The gate ``tgate_lv_w20_r1p75_l0p13_fn2_fp5`` has two
+10 um NMOS fingers and a 35 um PMOS in five fingers of 7 um, and it is a cell of
+``signoff/primitives.toml``. A copy of this bench that instantiates it, run with
+``signoff sim`` at ``ss_cold_lo`` at commit aae136a in a temporary configuration
+that gives the cell ``parasitics = "rc"``, gave the figures of the following
+table. The copy and the configuration were not kept.
+
+==============  ===============  ==============  ===========
+Netlist         ``ron_max_ohm``  ``ron_peak_v``  R x 125 fF
+==============  ===============  ==============  ===========
+schematic       2818.9           0.565           0.352 ns
+extracted       2825.9           0.565           0.353 ns
+==============  ===============  ==============  ===========
+
 5. Hand Check
 -------------
 

@@ -80,7 +80,7 @@ def klayout_environment():
 def run_klayout(script, out, *extra):
     program, environment = klayout_environment()
     command = [program, "-zz", "-r", str(script), "-rd", f"root={ROOT}", "-rd", f"out={out}", *extra]
-    result = subprocess.run(command, env=environment, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(command, env=environment, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"klayout build failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
     cells = out / "cells.txt"

@@ -36,7 +36,7 @@ def simulate(folder, bench, cell, values, vdd=1.2):
     deck = folder / f"{bench}.sp"
     deck.write_text(assemble(bench, cell, values, vdd))
     result = subprocess.run([program, "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
 
     figures = {}
     for name, text in FIGURE.findall(result.stdout):

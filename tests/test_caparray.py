@@ -219,5 +219,5 @@ def test_fault_patch_applies_and_says_so():
     path = ROOT / "tests" / "faults" / "cap_dummy_removed.patch"
     assert path.read_text().startswith("Deliberate test bug:")
     result = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(path)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

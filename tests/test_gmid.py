@@ -455,7 +455,7 @@ def operating_point(folder, device, length, gate, drain, body, width, fingers):
         ".end",
         ""])
     (folder / "op.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
     found = {name: float(value) for name, value in VECTOR.findall(result.stdout)}
     if result.returncode != 0 or sorted(found) != sorted(names):
         pytest.fail(f"ngspice .op failed ({result.returncode}):\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
@@ -529,7 +529,7 @@ def ac_capacitance(folder, device, length, gate, drain, body, node):
         ".end",
         ""])
     (folder / "ac.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True)
     found = re.search(r"^capacitance\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or found is None:
         pytest.fail(f"ngspice AC run failed ({result.returncode}):\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")

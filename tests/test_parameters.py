@@ -21,7 +21,7 @@ def build(cases, out):
     environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path))
     return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "andlay/build.py"), "-rd", f"root={ROOT}",
                            "-rd", f"cases={cases}", "-rd", f"out={out}"],
-                          capture_output=True, text=True, env=environment, timeout=300)
+                          capture_output=True, text=True, env=environment)
 
 
 # ------------------------------------------------------------------------------

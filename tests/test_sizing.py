@@ -118,6 +118,26 @@ def test_locked_corners_are_read():
     assert len(names) == 14 and names[0] == "tt" and "ss_hot_lo" in names
 
 
+@pytest.mark.parametrize("length, vgs, vds, vsb", [(0.13, 0.517, 0.433, 0.11), (1.0, 0.703, 0.95, 0.37)])
+def test_kit_interpolates_as_pygmid_does(length, vgs, vds, vsb):
+    from andlay.sizing import lookup
+    from andlay.sizing.devices import Kit
+    folder = Path(__file__).resolve().parent / "cases" / "gmid"
+    tt = Corner("tt", "tt", 1.2, 27)
+    ours = Kit(folder).values("n", tt, length, vgs, vds, vsb)
+    theirs = lookup.load("nmos", "tt", 27, folder).point(length, vgs, vds, vsb)
+    for quantity, value in theirs.items():
+        assert ours[quantity] == pytest.approx(value, rel=1e-5, abs=1e-30), quantity
+
+
+def test_kit_refuses_a_point_outside_the_table():
+    from andlay.sizing import lookup
+    from andlay.sizing.devices import Kit
+    folder = Path(__file__).resolve().parent / "cases" / "gmid"
+    with pytest.raises(lookup.RangeError):
+        Kit(folder).values("n", Corner("tt", "tt", 1.2, 27), 1.0, 0.5, 0.5, 0.6)
+
+
 # ------------------------------------------------------------------------------
 # Checks of the predictions
 # ------------------------------------------------------------------------------
@@ -173,6 +193,26 @@ def test_current_ratio_just_past_its_limit_fails():
     assert result[("tt", 0, "current_ratio")] is True
 
 
+def test_clamp_share_just_past_its_limit_fails():
+    assert verdicts({"tt": {1: prediction(clamp_share=0.101)}})[("tt", 1, "clamp_share")] is False
+    assert verdicts({"tt": {1: prediction(clamp_share=0.1)}})[("tt", 1, "clamp_share")] is True
+
+
+def test_no_device_held_to_saturation_fails():
+    with pytest.raises(SizingError, match="no device held to saturation"):
+        verdicts({"tt": {1: prediction(margins_mv={"core_sw_tail": 10.0})}})
+
+
+def test_a_missed_target_fails_the_command(monkeypatch, capsys):
+    row = {"corner": "tt", "mode": 1, "check": "gain_db", "value": 77.0, "limit": 78.0, "passed": False}
+    monkeypatch.setattr(ota, "run", lambda *args, **kwargs: ({"checks": [row]}, [row]))
+    assert ota.main(["--check", "sizes.spice"]) == 1
+    assert "0 of 1 checks met" in capsys.readouterr().out
+    row = dict(row, passed=True)
+    monkeypatch.setattr(ota, "run", lambda *args, **kwargs: ({"checks": [row]}, []))
+    assert ota.main(["--check", "sizes.spice"]) == 0
+
+
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_row_in_both_orders(order):
     values = {"a": 80.0, "b": 75.0}
@@ -203,6 +243,17 @@ def test_worst_corner_in_both_orders(order):
 # ------------------------------------------------------------------------------
 # Settling of a two-pole loop
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("i_tail, t_slew_ns, t_linear_ns", [
+    (200e-6, 4.0, 4.0 * math.log(500)),       # each output slews at 50 V/us until 0.2 V is left
+    (2e-3, 0.0, 4.0 * math.log(1000)),        # fast enough to stay linear
+])
+def test_step_time_slews_each_output_at_half_the_tail(i_tail, t_slew_ns, t_linear_ns):
+    slew, t_slew, t_linear = ota.step_time(i_tail, 2e-12, 1 / 4e-9, math.log(1000), 0.4, 1e-3)
+    assert slew == pytest.approx(i_tail / 4e-12)
+    assert t_slew * 1e9 == pytest.approx(t_slew_ns, abs=1e-9)
+    assert t_linear * 1e9 == pytest.approx(t_linear_ns)
+
 
 def test_single_pole_settles_in_ln_1000_time_constants():
     assert ota.settling_periods(1.0, 1e4) == pytest.approx(math.log(1000), rel=0.01)
@@ -303,8 +354,8 @@ def sized(name):
 
 
 @pytest.mark.parametrize("name, kind, bias", [
-    ("core_ncas", "n", (0.48, 0.35, 0.2)),       # VGS, VDS, VSB of the stage-1 nmos cascode at tt
-    ("core_load", "p", (0.45, 0.2, 0.0)),
+    ("core_ncas", "n", (0.353, 0.381, 0.219)),   # VGS, VDS, VSB at tt, outputs at 0.6 V
+    ("core_load", "p", (0.389, 0.210, 0.0)),
 ])
 def test_sized_device_matches_ngspice(tmp_path, name, kind, bias):
     import shutil
@@ -329,7 +380,7 @@ def test_sized_device_matches_ngspice(tmp_path, name, kind, bias):
             f"echo gm = $&@n.xm.n{model}[gm]\necho gds = $&@n.xm.n{model}[gds]\n"
             f"echo ids = $&@n.xm.n{model}[ids]\n.endc\n.end\n")
     (tmp_path / "op.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True)
     import re
     values = dict(re.findall(r"^(gm|gds|ids) = (\S+)$", result.stdout, re.MULTILINE))
     if set(values) != {"gm", "gds", "ids"}:

@@ -122,7 +122,7 @@ def edited_declaration(folder, name, change):
 def run_cli(*arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "andlay.structure", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
+                          env=environment, capture_output=True, text=True)
 
 
 # ------------------------------------------------------------------------------

@@ -64,7 +64,7 @@ def triple(value, what):
 REQUIRED = {
     "targets": ("window_ns", "settle_margin", "error_pct", "sink_ratio", "sink_design_ratio", "saturation_mv",
                 "unit_guard_mv", "gain_db", "booster_gain_db", "ratio", "ratio_design", "swing_v", "vcmi_v", "full_step_v", "doublet_allowance",
-                "ibias_ua", "clamp_mv"),
+                "ibias_ua", "clamp_share"),
     "units.n": ("length", "current", "finger", "fingers", "fingers_max"),
     "units.p": ("length", "current", "finger", "finger_step", "fingers_max"),
     "units.n2": ("length", "current", "finger"),
@@ -484,7 +484,7 @@ class Model:
         # cascodes; the pmos cascode's body is its source
         op_ncas = self.at_current("core_ncas", dev["core_ncas"], i_cascode, vout - vrefn, vrefn)
         op_pcas = self.at_current("core_pcas", dev["core_pcas"], i_cascode, vrefp - vout, 0.0)
-        cap_fold += op_ncas.cgs + op_ncas.cdd * 0.0
+        cap_fold += op_ncas.cgs
         cap_pfold += op_pcas.cgs
         return {
             "i_tail": i_total, "i_sink": i_sink, "i_cascode": i_cascode, "i_cmfb": i_cmfb,
@@ -531,13 +531,9 @@ class Model:
         omega = beta * gm / c_eff
         pole = (balanced["ncas"].gm + balanced["ncas"].gmb) / balanced["cap_fold"]
         phase = 90.0 - math.degrees(math.atan(omega / pole))
-        slew = balanced["i_tail"] / c_eff
-        step = t["full_step_v"] / 2
-        error = t["error_pct"] / 100 * step
         periods = settling_periods(omega, pole)
-        linear_start = min(step, slew / omega)
-        t_slew = (step - linear_start) / slew
-        t_linear = periods * math.log(linear_start / error) / math.log(1 / (t["error_pct"] / 100)) / omega
+        slew, t_slew, t_linear = step_time(balanced["i_tail"], c_eff, omega, periods, t["full_step_v"] / 2,
+                                           t["error_pct"] / 100)
         t_linear *= 1 + t["doublet_allowance"]
         current = balanced["i_sink"] * 2 + balanced["booster_n"]["current"] * 2 + \
             balanced["booster_p"]["current"] * 2 + self.i_bias
@@ -545,7 +541,7 @@ class Model:
         return {
             "gain_db": 20 * math.log10(gain), "gain_extreme_db": 20 * math.log10(gain_extreme),
             "gain_high_db": 20 * math.log10(gm * high["r_out"]), "gain_low_db": 20 * math.log10(gm * low["r_out"]),
-            "ugf_mhz": gm / (2 * math.pi * c_load) / 1e6, "beta": beta, "cin_ff": cin / FF,
+            "gbw_mhz": gm / (2 * math.pi * c_load) / 1e6, "beta": beta, "cin_ff": cin / FF,
             "c_eff_ff": c_eff / FF, "c_load_ff": c_load / FF, "tau_ns": 1e9 / omega, "pole_mhz": pole / 2 / math.pi / 1e6,
             "phase_deg": phase, "periods": periods, "slew_v_us": slew / 1e6, "t_slew_ns": t_slew * 1e9,
             "t_settle_ns": (t_slew + t_linear) * 1e9, "current_ua": current / UA, "tail_ua": balanced["i_tail"] / UA,
@@ -563,6 +559,18 @@ class Model:
             "margins_low_mv": {k: v * 1e3 for k, v in low["margins"].items()},
             "vrefn": self.vrefn, "vrefp": self.vrefp, "vcasn": self.vcasn, "vcasp": self.vcasp,
         }
+
+
+def step_time(i_tail, c_eff, omega, periods, step, error):
+    """Slew rate of each output, slewing time and linear settling time of a step on each output.
+
+    periods is the number of time constants 1/omega that a full step needs to reach error."""
+    # a fully steered pair moves each output by half the tail current
+    slew = i_tail / (2 * c_eff)
+    linear_start = min(step, slew / omega)
+    t_slew = (step - linear_start) / slew
+    t_linear = periods * math.log(linear_start / (error * step)) / math.log(1 / error) / omega
+    return slew, t_slew, t_linear
 
 
 def settling_periods(omega, pole, error=1e-3):
@@ -934,10 +942,12 @@ def checks(design, results):
             add(corner, mode, "booster_p_db", r["booster_p_db"], t["booster_gain_db"],
                 r["booster_p_db"] >= t["booster_gain_db"])
             add(corner, mode, "sink_ratio", r["sink_ratio"], t["sink_ratio"], r["sink_ratio"] >= t["sink_ratio"])
-            worst = min(((value, name) for name, value in r["margins_mv"].items() if saturated(name)),
-                        default=(math.inf, ""))
+            held = [(value, name) for name, value in r["margins_mv"].items() if saturated(name)]
+            if not held:
+                raise SizingError(f"no device held to saturation at {corner} mode {mode}")
+            worst = min(held)
             add(corner, mode, "saturation_mv", worst[0], t["saturation_mv"], worst[0] >= t["saturation_mv"])
-            add(corner, mode, "clamp_share", r["clamp_share"], 0.1, r["clamp_share"] <= 0.1)
+            add(corner, mode, "clamp_share", r["clamp_share"], t["clamp_share"], r["clamp_share"] <= t["clamp_share"])
             add(corner, mode, "t_settle_ns", r["t_settle_ns"], settle_limit, r["t_settle_ns"] <= settle_limit)
         if 1 in modes and 2 in modes:
             ratio = modes[2]["current_ua"] / modes[1]["current_ua"]
@@ -1055,26 +1065,33 @@ def corner_report(report, command):
         rows = []
         for corner, modes in results.items():
             r = modes[mode] if mode in modes else modes[int(mode)]
-            rows.append([corner, f"{r['gain_db']:.1f}", f"{r['gain_extreme_db']:.1f}", f"{r['ugf_mhz']:.0f}",
+            rows.append([corner, f"{r['gain_db']:.1f}", f"{r['gain_extreme_db']:.1f}", f"{r['gbw_mhz']:.0f}",
                          f"{r['beta']:.3f}", f"{r['c_eff_ff']:.0f}", f"{r['tau_ns']:.2f}", f"{r['phase_deg']:.0f}",
                          f"{r['periods']:.2f}", f"{r['t_slew_ns']:.1f}", f"{r['t_settle_ns']:.1f}",
-                         f"{r['current_ua']:.0f}", f"{r['worst_margin_mv']:.0f}"])
+                         f"{r['current_ua']:.0f}",
+                         f"{min(v for n, v in r['margins_mv'].items() if saturated(n)):.0f}"])
         section(f"Stage-{mode} mode",
                 f"The following table gives the predictions in stage-{mode} mode at every corner of the "
-                "locked specification.",
-                ["Corner", "Gain dB", "Gain +-0.2 V dB", "UGF MHz", "Beta", "Ceff fF", "Tau ns", "PM deg",
-                 "Tau count", "Slew ns", "Settle ns", "Supply uA", "Margin mV"], rows)
+                "locked specification. GBW is gm / (2 pi CL) of the input pair into the stage load and the "
+                "OTA's own output capacitance. Headroom is the least VDS - VDSAT at the balanced point over "
+                "the devices held to saturation (all but switches, diodes and clamps).",
+                ["Corner", "Gain dB", "Gain +-0.2 V dB", "GBW MHz", "Beta", "Ceff fF", "Tau ns", "PM deg",
+                 "Tau count", "Slew ns", "Settle ns", "Supply uA", "Headroom mV"], rows)
 
     rows = []
     for corner, modes in faulted.items():
         r = modes["1"] if "1" in modes else modes[1]
+        r2 = modes["2"] if "2" in modes else modes[2]
         clean = results[corner]["1"] if "1" in results[corner] else results[corner][1]
         rows.append([corner, f"{clean['tail_ua']:.0f}", f"{r['tail_ua']:.0f}", f"{clean['tau_ns']:.2f}",
-                     f"{r['tau_ns']:.2f}", f"{clean['t_settle_ns']:.1f}", f"{r['t_settle_ns']:.1f}"])
+                     f"{r['tau_ns']:.2f}", f"{clean['t_settle_ns']:.1f}", f"{r['t_settle_ns']:.1f}",
+                     f"{r['current_ua']:.0f}", f"{r2['current_ua'] / r['current_ua']:.3f}"])
     section("Extra branch halved",
             "The following table compares stage-1 mode with the extra branch's reference device halved "
-            "against the sized design.",
-            ["Corner", "Tail uA", "Tail halved uA", "Tau ns", "Tau halved ns", "Settle ns", "Settle halved ns"],
+            "against the sized design, with the supply current in stage-1 mode and the current ratio of "
+            "the halved design.",
+            ["Corner", "Tail uA", "Tail halved uA", "Tau ns", "Tau halved ns", "Settle ns", "Settle halved ns",
+             "Supply halved uA", "Ratio halved"],
             rows)
 
     rows = []
@@ -1132,15 +1149,19 @@ def run(design_path, tables, load_path, out, spice_out=None, doc_out=None, log=p
     study = Study(design, kit, loads_, corner_list, jobs)
 
     clean = study.evaluate_all(sizes)
-    halved = study.evaluate_all(sizes, (1,), fault=True)
+    halved = study.evaluate_all(sizes, (1, 2), fault=True)
     study.close()
     results = {corner.name: result for corner, result in zip(corner_list, clean)}
     faulted = {corner.name: result for corner, result in zip(corner_list, halved)}
     stage_loads = {corner.name: {stage: study.stage_load(stage, corner) for stage in (1, 2)}
                    for corner in corner_list}
     rows = checks(design, results)
-    slew = {stage: loads.slew_current(loads_.data, stage, stage_loads["tt"][stage]["cother_ff"])
-            for stage in (1, 2)}
+    # Cother of the reference's rule includes the OTA's own output capacitance
+    slew = {}
+    for stage in (1, 2):
+        tt = results["tt"][stage]
+        own_ff = tt["c_load_ff"] - stage_loads["tt"][stage]["cl"] / FF
+        slew[stage] = loads.slew_current(loads_.data, stage, stage_loads["tt"][stage]["cother_ff"] + own_ff)
     report = {"sizes": summary(sizes), "results": results, "faulted": faulted, "checks": rows,
               "loads": {name: {str(k): {kk: vv for kk, vv in v.items()} for k, v in value.items()}
                         for name, value in stage_loads.items()},
@@ -1184,7 +1205,7 @@ def main(argv=None):
         return 2
     print(f"sizing: {len(report['checks']) - len(failed)} of {len(report['checks'])} checks met; "
           f"report in {args.out}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -143,7 +143,9 @@ def step_deck(corner, sizes, mode, stage):
     deck += f"meas tran final find vd at={END - 1:g}n\n"
     for time in TIMES:
         deck += f"meas tran at{time} find vd at={STEP_AT + time:g}n\n"
-    deck += f"meas tran isupply avg i(vsup) from={STEP_AT:g}n to={STEP_AT + 45:g}n\n.endc\n.end\n"
+    deck += f"meas tran isupply avg i(vsup) from={STEP_AT:g}n to={STEP_AT + 45:g}n\n"
+    deck += f"let rate = abs(deriv(vd))\nmeas tran slew max rate from={STEP_AT + 0.2:g}n to={STEP_AT + 20:g}n\n"
+    deck += ".endc\n.end\n"
     return deck
 
 
@@ -205,7 +207,8 @@ def check(corner, sizes, mode, stage, error_pct=0.1):
     balanced = simulate(openloop_deck(corner, sizes, mode, 0.0, stage["cl_ff"]),
                         ("isup", "gain", "ugf", "booster_n", "booster_p"))
     extreme = simulate(openloop_deck(corner, sizes, mode, 0.4, stage["cl_ff"]), ("gain",))
-    step = simulate(step_deck(corner, sizes, mode, stage), ("final", "isupply") + tuple(f"at{t}" for t in TIMES))
+    step = simulate(step_deck(corner, sizes, mode, stage),
+                    ("final", "isupply", "slew") + tuple(f"at{t}" for t in TIMES))
     # the extra branch and the idle pair carry no current in stage-2 mode, or only leakage
     idle = ("xmtailx", "xmsinkx", "xmloadx", "xmp1") if mode == 2 else ("xmp2",)
     held = {name: margin for name, (margin, current) in balanced["margins"].items()
@@ -217,7 +220,7 @@ def check(corner, sizes, mode, stage, error_pct=0.1):
             "booster_n_db": balanced["booster_n"], "booster_p_db": balanced["booster_p"],
             "ugf_mhz": balanced["ugf"] / 1e6, "current_ua": -balanced["isup"] * 1e6,
             "worst_device": worst[0], "worst_margin_mv": worst[1] * 1e3, "errors_pct": errors,
-            "t_settle_ns": settle_time(errors, error_pct)}
+            "t_settle_ns": settle_time(errors, error_pct), "slew_v_us": step["slew"] / 2 / 1e6}
 
 
 def _check(arguments):
@@ -257,7 +260,7 @@ def main(argv=None):
         print(f"{r['corner']:11s} mode {r['mode']}  gain {r['gain_db']:6.2f} dB  extremes {r['gain_extreme_db']:6.2f} dB  "
               f"boosters {r['booster_n_db']:5.1f} {r['booster_p_db']:5.1f} dB  ugf {r['ugf_mhz']:5.1f} MHz  "
               f"supply {r['current_ua']:6.1f} uA  margin {r['worst_margin_mv']:5.0f} mV ({r['worst_device']})  "
-              f"settle {r['t_settle_ns']:5.1f} ns  [{errors}]")
+              f"slew {r['slew_v_us']:5.1f} V/us  settle {r['t_settle_ns']:5.1f} ns  [{errors}]")
     return 0
 
 

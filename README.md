@@ -15,8 +15,10 @@ The two commands below build everything from source and run every test.
 | `make test` | runs `make`, the unit tests, then `signoff run` on each configuration, whole |
 
 `make` also builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid (18 tables,
-about 20 CPU minutes and 0.9 GB). `make tables GMID_JOBS=2` builds them alone on two ngspice
-processes.
+about 40 CPU minutes and 1.7 GB), and then evaluates the committed OTA sizes at the 14 corners
+of the specification (`make sizing-check`), which fails if a sizing target is missed.
+`make tables GMID_JOBS=2` builds the tables alone on two ngspice processes. `make sizing`
+searches the sizes again and rewrites cells/ota/sizes.spice and doc/sizing_corners.rst.
 
 `make pictures` writes a PNG view of every built cell into build/pictures.
 
@@ -54,11 +56,12 @@ signoff/primitives.toml, named from its parameters, such as `diffpair_p_w3_l0p3_
 | Path | Contents |
 |------|----------|
 | andlay/ | technology data, PCell access, drawing helpers, primitives, build, structure check |
-| andlay/sizing/ | gm/ID table generator and reader, switch load |
+| andlay/sizing/ | gm/ID table generator and reader, switch and stage loads, OTA sizing, transistor-level probe |
+| cells/ota/ | OTA netlist, its design choices and loads, and the generated sizes |
 | benches/ | ngspice decks of the characterisation benches |
 | signoff/ | configurations, copies of the locked specification, open items |
 | tests/ | unit tests, grid points (cases/), fault patches (faults/) |
-| doc/ | design review table and bench notes |
+| doc/ | design review table, bench notes, load sizing and OTA sizing reports |
 
 ## 4. gm/ID tables
 
@@ -68,3 +71,17 @@ pygmid does not serve the inverse lookup: its `look_upVGS` prints a warning and 
 for a gm/ID above the peak, so `Table.vgs` solves for VGS on the table's own interpolated
 curve with numpy. The tables, their grid and their measured error are described in
 doc/gmid_tables.rst.
+
+The sizing code (`andlay.sizing.devices`) reads single points tens of thousands of times, and
+one call of pygmid's `Lookup` for each quantity is about a hundred times slower than needed. It
+therefore interpolates the same arrays linearly in every axis, as `Lookup` does, after the
+same range check, and a test compares the two.
+
+## 5. OTA sizing
+
+`python3 -m andlay.sizing.ota` sizes every device of the shared OTA (cells/ota/ota.spice)
+from the tables, the design choices of cells/ota/design.toml and the stage loads of
+cells/ota/load.toml, and writes the sizes to cells/ota/sizes.spice, which the netlist reads.
+`python3 -m andlay.sizing.probe --corners tt` simulates the sized netlist in ngspice as a
+second opinion on the model. The method, the predictions at every corner and the comparison
+are in doc/load_sizing.rst and doc/sizing.rst.
