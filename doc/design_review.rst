@@ -183,8 +183,8 @@ the test or run that covers it, and the status says whether that test exists tod
      - Both fault entries in ``signoff/ota.toml`` once the settle and modes benches exist.
      - Not yet (``andlay:fault_extra_branch``)
    * - 16
-     - A slow booster doublet sets the last 0.1% at ss_hot_lo, where the model is optimistic (34.3
-       ns against 38.1 ns in the probe and 38.4 ns in the review). The booster unity-gain frequency
+     - A slow booster doublet sets the last 0.1% at ss_hot_lo, where the model is optimistic (34.8
+       ns with the corrected slew, against 38.1 ns in the probe and 38.4 ns in the review). The booster unity-gain frequency
        is only 1.3 to 1.5 times the closed-loop bandwidth at the hot corners, and the model takes
        the nominal compensation capacitors at every corner.
      - Moderate

@@ -137,7 +137,8 @@ The headroom at the output extremes is reported and not held: with both outputs 
 VCMO - 0.2 V the NMOS cascodes go down to -76 mV (``ss_hot_lo``) and with both at
 VCMO + 0.2 V the PMOS cascodes to -31 mV, so they sit in triode there at the hot corners, as
 the plan expected. The gain there stays at 81.8 dB or more, and that gain is what the
-targets hold. The generated tables follow.
+targets hold. The table "Device margins" below gives each device's least margin at the three
+points. The generated tables follow.
 
 .. include:: sizing_corners.rst
 

@@ -222,6 +222,22 @@ def test_worst_row_in_both_orders(order):
     assert ota.worst_of(rows, "gain_db", max)["corner"] == "a"
 
 
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_least_margin_of_each_device_in_both_orders(order):
+    margins = {"hot": {"core_ncas": -20.0, "core_pcas": 70.0}, "cold": {"core_ncas": 40.0, "core_pcas": 60.0}}
+    results = {corner: {1: {"margins_mv": margins[corner], "margins_high_mv": margins[corner],
+                            "margins_low_mv": margins[corner]}} for corner in order}
+    least = ota.least_margins(results)
+    assert least["core_ncas"][0] == (-20.0, "hot 1")
+    assert least["core_pcas"][2] == (60.0, "cold 1")
+
+
+def test_least_margin_missing_at_a_point_fails():
+    results = {"tt": {1: {"margins_mv": {"core_ncas": 50.0}, "margins_high_mv": {}, "margins_low_mv": {}}}}
+    with pytest.raises(SizingError, match="core_ncas"):
+        ota.least_margins(results)
+
+
 def test_worst_of_a_missing_check_fails():
     with pytest.raises(SizingError, match="no row of check"):
         ota.worst_of([], "gain_db")

@@ -1053,6 +1053,22 @@ def rst_table(header, rows):
     return "\n".join(lines)
 
 
+def least_margins(results):
+    """Each device's least margin and where it occurs, at the balanced point and both extremes."""
+    least = {}
+    for corner, modes in results.items():
+        for mode, r in sorted(modes.items(), key=lambda item: str(item[0])):
+            for point, key in enumerate(("margins_mv", "margins_high_mv", "margins_low_mv")):
+                for name, value in r[key].items():
+                    entry = least.setdefault(name, [None, None, None])
+                    if entry[point] is None or value < entry[point][0]:
+                        entry[point] = (value, f"{corner} {mode}")
+    missing = sorted(name for name, points in least.items() if None in points)
+    if missing:
+        raise SizingError(f"margins missing at a point for {', '.join(missing)}")
+    return least
+
+
 def corner_report(report, command):
     """The generated tables of doc/sizing_corners.rst."""
     results, faulted = report["results"], report["faulted"]
@@ -1124,6 +1140,15 @@ def corner_report(report, command):
             "The following table gives the least VDS - VDSAT over the devices held to saturation, at the "
             "balanced point and with both outputs at VCMO + 0.2 V and at VCMO - 0.2 V.",
             ["Corner", "Mode", "Balanced", "mV", "Outputs high", "mV", "Outputs low", "mV"], rows)
+
+    rows = [[name] + [f"{value:.0f}  {where}" for value, where in points]
+            for name, points in sorted(least_margins(results).items())]
+    section("Device margins",
+            "The following table gives each device's least VDS - VDSAT in mV over the corners and both modes, "
+            "with the corner and mode where it occurs, at the balanced point and with both outputs at "
+            "VCMO + 0.2 V and VCMO - 0.2 V. Switches, diodes and clamps are listed too, although they are "
+            "not held to saturation, and a device off in one mode shows its margin there.",
+            ["Device", "Balanced", "Outputs high", "Outputs low"], rows)
 
     rows = [[name, d["kind"], f"{d['finger']:g}", f"{d['length']:g}", str(d["fingers"]), f"{d['width']:g}"]
             for name, d in report["sizes"]["devices"].items()]
