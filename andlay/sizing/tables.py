@@ -61,6 +61,14 @@ def quantities(values):
 # Grids
 # ------------------------------------------------------------------------------
 
+def usable_cores():
+    """Cores this process may run on, which taskset or a container may hold below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def steps(*segments):
     """Axis from (start, stop, step) segments, each stop included."""
     values = []
@@ -329,7 +337,7 @@ def build(out, grid=FULL, devices=tuple(DEVICES), processes=PROCESSES, temps=TEM
     pending = {key: {} for key in tables}
     written = []
     failures = []
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or usable_cores()) as pool:
         futures = {}
         for key in tables:
             for length in grid.lengths:
@@ -408,7 +416,7 @@ def check(out, devices=tuple(DEVICES), processes=PROCESSES, temps=TEMPERATURES, 
     tables = {}
     futures = {}
     rows = []
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or usable_cores()) as pool:
         for device in devices:
             for process in processes:
                 for temp in temps:
@@ -472,7 +480,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andlay.sizing.tables",
                                      description="Build the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos.")
     parser.add_argument("--out", required=True, help="folder of the tables")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=usable_cores(), help="ngspice runs at once")
     parser.add_argument("--grid", choices=sorted(GRIDS), default="full")
     parser.add_argument("--devices", nargs="+", choices=sorted(DEVICES), default=list(DEVICES))
     parser.add_argument("--processes", nargs="+", choices=PROCESSES, default=list(PROCESSES))
