@@ -17,30 +17,41 @@ it.
 Each run below was a fresh clone of main with an empty HOME, started as ``taskset -c 0,1 bash
 .ci/run`` on the session's machine. The run of 70857a8 had a copy of the shared folder beside the
 clone, as CI has, and the run of ab80489 had none, so its lock check had nothing to compare. The
-times are listed in the following table.
+run of abe0261 also had the copy. The times are listed in the following table.
 
 ==========  ==============================================  ===========  ==========  =========
 Commit      Contents                                        Cells        Wall time   CPU time
 ==========  ==============================================  ===========  ==========  =========
 ab80489     mos row, rings, pair, mirror, gate, arrays      22           2 min 37 s  3 min 43 s
 70857a8     the same, with the bench arithmetic tests       22           2 min 43 s  3 min 44 s
+abe0261     the same with three more gates, gm/ID tables,   25           25 min 40 s 48 min 23 s
+            OTA sizing check
 ==========  ==============================================  ===========  ==========  =========
 
 2. Parts of the last run
 ========================
 
-The check times that ``signoff run signoff/primitives.toml`` printed in the run of 70857a8 are
-listed in the following table. The checks overlap, so they do not add up to the wall time.
+The parts of the run of abe0261 are listed in the following table. The first three come from
+the times of the files that each step wrote, and the check times from what ``signoff run
+signoff/primitives.toml`` printed. The checks overlap, so they do not add up to their wall
+time.
 
 =======================================  ==========
 Step                                     Time
 =======================================  ==========
-unit tests (294)                         59 s
+install and build of the 25 cells        35 s
+gm/ID tables (108 ngspice runs)          21 min 14 s
+sizing check at 14 corners               1 min 16 s
+unit tests (436)                         74 s
 drc                                      28 s
-lvs and pex                              15 s
-spec (four benches, 30-sample runs)      61 s
-faults (three, each rebuilt)             13 s
+lvs and pex                              25 s
+spec (four benches, 30-sample runs)      62 s
+faults (three, each rebuilt)             19 s
 =======================================  ==========
 
-The OTA and MDAC pair benches, the Monte Carlo run and the block faults are not built yet, and
-the plan gives them about 75 of its 95 CPU minutes.
+The tables take most of the run. The largest process held 4.9 GB, against the 24 GiB of a
+CI machine. The OTA and MDAC pair benches, the Monte Carlo run and the block faults are not
+built yet, and the plan gives them about 75 CPU minutes, so on 2 cores the whole run would
+reach about 63 minutes with the tables as they are. The tables or the benches must therefore
+be made cheaper before the OTA benches land, for example by building only the lengths and
+corners that the sizing reads.
