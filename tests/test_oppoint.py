@@ -2,6 +2,7 @@
 # test_oppoint.py  Openloop bench reader on the tt operating points
 # ==============================================================================
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,11 @@ DECK = ROOT / "benches" / "openloop.sp"
 # `signoff sim signoff/ota.toml openloop --schematic --corner tt`. It is kept unchanged
 # because the reader takes no comment lines.
 TT = Path(__file__).resolve().parent / "cases" / "oppoint_tt.txt"
+
+# limits of the own rows that the figures feed
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ota.toml").read_text())["spec"]}
+SATURATION_MV = ROWS["saturation_margin"]["min"]
+CLAMP_SHARE = ROWS["booster_clamp"]["max"]
 
 LOAD_X  = "xdut.xcore.xmloadxa"
 SINK_A  = "xdut.xcore.xmsinka"
@@ -137,7 +143,7 @@ def test_margin_at_limit(tmp_path, lines, diode_names, margin_mv, failing):
     result = evaluate(tmp_path, with_margin(lines, 2, 0.0, SINK_A, margin_mv), diode_names)
     assert result["margin_mv"] == pytest.approx(margin_mv, abs=1e-6)
     assert result["margin_device"] == f"mode 2 {SINK_A}"
-    assert (result["margin_mv"] < oppoint.SATURATION_MV) is failing
+    assert (result["margin_mv"] < SATURATION_MV) is failing
 
 
 @pytest.mark.parametrize("share, failing", [(0.1001, True), (0.0999, False)])
@@ -145,7 +151,7 @@ def test_clamp_share_at_limit(tmp_path, lines, diode_names, share, failing):
     result = evaluate(tmp_path, with_share(lines, 2, "xdut.xbnp", share), diode_names)
     assert result["clamp_share"] == pytest.approx(share, rel=1e-9)
     assert result["clamp_booster"] == "mode 2 xdut.xbnp"
-    assert (result["clamp_share"] > oppoint.CLAMP_SHARE) is failing
+    assert (result["clamp_share"] > CLAMP_SHARE) is failing
 
 
 def test_extreme_margin_kept_apart(tmp_path, lines, diode_names):
@@ -223,7 +229,7 @@ def test_missing_file(tmp_path):
 
 
 def test_empty_file(tmp_path):
-    with pytest.raises(BenchError, match="no booster gains of mode 1"):
+    with pytest.raises(BenchError, match="is empty"):
         oppoint.read(write(tmp_path, [""]))
 
 
@@ -353,3 +359,17 @@ def test_update_without_markers(tmp_path):
     deck.write_text(DECK.read_text().replace(oppoint.END, "* table ends"))
     with pytest.raises(BenchError, match="no device table"):
         oppoint.update(deck)
+
+
+def test_device_written_twice_fails(tmp_path, lines):
+    repeated = [line for line in lines if line.startswith(f"device {SINK_A} ")][:1]
+    at = lines.index(repeated[0])
+    with pytest.raises(BenchError, match="written twice"):
+        oppoint.read(write(tmp_path, lines[:at] + repeated + lines[at:]))
+
+
+@pytest.mark.parametrize("line", ["point 3 0 0 0 800", "point 1 0.3 0 0 800", "booster 1.5 50 50 50 50",
+                                  "booster 1 50 50 50 50"])
+def test_unknown_or_repeated_mode_fails(tmp_path, lines, line):
+    with pytest.raises(BenchError, match="unknown"):
+        oppoint.read(write(tmp_path, lines + [line]))

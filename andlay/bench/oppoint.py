@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,8 +13,6 @@ from andlay.sizing.probe import NETLIST, devices
 BEGIN = "* begin device table"
 END = "* end device table"
 GENERATOR = "python3 -m andlay.bench.oppoint --update"
-SATURATION_MV = 50.0
-CLAMP_SHARE = 0.1
 TARGETS = (0.0, 0.4, -0.4)
 
 # booster instances in the order of the deck's "booster" line, and the core nodes they hold
@@ -79,6 +76,8 @@ def read(path, netlist=NETLIST):
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"no operating points: {error}") from None
+    if not text.strip():
+        raise BenchError(f"{path} is empty")
     expected = {name for name, _, _ in devices(netlist)}
     points, boosters, current = {}, {}, None
     for line in text.splitlines():
@@ -86,8 +85,10 @@ def read(path, netlist=NETLIST):
         if not words:
             continue
         if words[0] == "point" and len(words) == 6:
-            mode = int(number(words[1], line))
+            mode = int(number(words[1], line)) if words[1] in ("1", "2") else None
             target = round(number(words[2], line), 6)
+            if mode is None or target not in TARGETS:
+                raise BenchError(f"point of an unknown mode or target: {line}")
             current = {"vd": number(words[3], line), "cm_mv": number(words[4], line),
                        "isup_ua": number(words[5], line), "devices": {}}
             if (mode, target) in points:
@@ -96,9 +97,13 @@ def read(path, netlist=NETLIST):
         elif words[0] == "device" and len(words) == 6:
             if current is None:
                 raise BenchError(f"device line before any point: {line}")
+            if words[1] in current["devices"]:
+                raise BenchError(f"device {words[1]} written twice in one point")
             current["devices"][words[1]] = tuple(number(word, line) for word in words[2:])
         elif words[0] == "booster" and len(words) == 6:
-            boosters[int(number(words[1], line))] = tuple(number(word, line) for word in words[2:])
+            if words[1] not in ("1", "2") or int(words[1]) in boosters:
+                raise BenchError(f"booster line of an unknown or repeated mode: {line}")
+            boosters[int(words[1])] = tuple(number(word, line) for word in words[2:])
         else:
             raise BenchError(f"unparsed line in {path}: {line}")
     for mode in (1, 2):
