@@ -5,7 +5,7 @@
 PYTHON       ?= python3
 KLAYOUT      ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CONFIGS      := signoff/primitives.toml
+CONFIGS      := signoff/primitives.toml signoff/ota.toml
 TABLES       := build/gmid
 GMID_JOBS    ?=
 SIZING_JOBS  ?= $(shell nproc)
