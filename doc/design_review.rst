@@ -14,7 +14,7 @@ simulation, and case 14, found while the first primitives were taken through LVS
 to 31 come from the review of the OTA sizing of release 0.2, held by a helper that had no
 part in the sizing and was given the issue, the locked specification, the plan and the
 changed files; it read them and ran its own ngspice decks of the sized netlist, which were
-not kept. Each row gives the fix now in the plan or the design, or the reason for none, and
+not kept. Case 32 was found by the start-up bench of the OTA netlist. Each row gives the fix now in the plan or the design, or the reason for none, and
 the test or run that covers it, and the status says whether that test exists today.
 
 .. list-table::
@@ -37,7 +37,10 @@ the test or run that covers it, and the status says whether that test exists tod
        by VCMI - VCMO, and each summing node has a high-value DC path to VCMI.
      - Output common mode within 20 mV of VCMO in every AC bench at every corner, and one
        comparison of the stand-in with the cmfb bench at tt.
-     - Not yet
+     - The openloop bench holds it by the own row ``output_common_mode``: at most 0.77 mV at
+       ``ss_cold_hi`` over 14 corners in ``signoff run signoff/ota.toml`` on the tree of commit
+       3421d74 (``doc/ota.rst``, section 3). The loop, noise and mc benches and the comparison
+       with the cmfb bench are not written yet
    * - 2
      - With mode1 and mode2 exchanged the output stays near zero, and a final value taken from the
        same faulty clocking held longer is also near zero, so settling read about 0%.
@@ -110,8 +113,9 @@ the test or run that covers it, and the status says whether that test exists tod
        its cascode gate at every corner.
      - The operating-point check of the openloop bench, with every device saturated by at least
        50 mV at 14 corners.
-     - The sizing solves each booster output at its cascode gate at 14 corners; the openloop
-       bench is not yet written
+     - Covered now: the own row ``saturation_margin`` of the openloop bench, least 52.2 mV at
+       ``ff_hot_lo`` over 14 corners in ``signoff run signoff/ota.toml`` on the tree of commit
+       3421d74 (``doc/ota.rst``, section 3)
    * - 9
      - At a full-scale input with D = +-3 every DAC unit is switched to a reference equal to VIN,
        so the Cs units hold no charge. A missing unit then left only the finite-gain error of
@@ -140,7 +144,8 @@ the test or run that covers it, and the status says whether that test exists tod
        corrected in the andlay architecture, section 4.
      - The ``ugf_stage1`` figure of the openloop bench. The sizing probe measured 107 to
        156 MHz, listed as a predicted miss.
-     - Not yet
+     - Measured: 107.8 to 153.0 MHz over 14 corners (``doc/ota.rst``, section 3), listed as
+       ``andlay:ota:ugf_stage1``
    * - 12
      - The gain error is measured only at zero residue, where the finite-gain error is zero at any
        gain. A gain that falls to 500 at a 0.40 V residue at 1.08 V (one output at 0.34 V, its
@@ -233,7 +238,9 @@ the test or run that covers it, and the status says whether that test exists tod
      - None: the gain row (72 dB) holds with 7.5 dB to spare in the probe, and ``output_swing`` is
        a stretch row, listed as a predicted miss.
      - The openloop bench at the hot corners with the outputs at VCMO +- 0.2 V.
-     - Not yet (``andlay:ota:output_swing``)
+     - Covered now by the own rows ``gain_extreme_stage1`` and ``gain_extreme_stage2`` (79.6 and
+       82.8 dB at ``ss_hot_lo``); ``output_swing`` reads 0.925 V there
+       (``andlay:ota:output_swing``)
    * - 21
      - The switched-capacitor CMFB senses through 50 + 12.5 fF into about 1.2 pF of load-device
        gate, and the vcm replica does not track the CMFB branch current, so the output common mode
@@ -253,7 +260,8 @@ the test or run that covers it, and the status says whether that test exists tod
        probe checks every device's margin. Tables at the drawn finger widths go with the OTA
        layout.
      - Transistor-level margins of 50 mV at 14 corners.
-     - Not yet (``andlay:ota_checks``)
+     - Covered now by ``saturation_margin`` of the openloop bench; the extra loads keep 52.2 to
+       66 mV at the hot low-supply corners
    * - 23
      - The stage-2 feedback gate is redundant: the bottom plate of Cf2 is on the OTA output in both
        phases. Without it and Cf2's sampling gate, the review's model evaluation lowers the loads
@@ -335,3 +343,19 @@ the test or run that covers it, and the status says whether that test exists tod
        the bench rule that DC paths stay at 100 MOhm or less.
      - The modes and cmfb benches and the MDAC netlist.
      - Not yet
+   * - 32
+     - With the switched-capacitor CMFB running, the output common mode moves with every mode
+       change. In the start-up bench it reads -47 and +55 mV off VCMO at the two sampling
+       instants at ``ss_cold_lo`` and -150 and +127 mV at ``ff_hot_hi``, which leaves little of
+       the VCMO +- 0.2 V swing. vcmfb carries about 0.84 pF of load-device gate against 125 fF of
+       sense and refresh capacitance, and the extra branch's increments leave 5 to 12 uA to the
+       CMFB device at a mode change (openloop bench at ``tt`` and ``ff_hot_hi``). Found by the
+       start-up bench of release 0.2, on the schematic.
+     - Serious
+     - None yet. The cause is being measured and the CMFB resized (gate capacitance on vcmfb
+       against the sense capacitors, balance of the extra increments, the vcm replica); the
+       change gets its own review. The openloop, loop and noise benches are not affected,
+       since their stand-in drives vcmfb.
+     - The own stretch row ``startup_cm`` of the start-up bench (71.3 and 208.6 mV in ``signoff
+       run signoff/ota.toml`` on the tree of commit 3421d74), and the cmfb bench.
+     - Not yet (``andlay:ota:startup_cm``)

@@ -1,0 +1,256 @@
+..
+   ============================================================================
+   ota.rst  Shared OTA netlist, openloop and start-up results
+   ============================================================================
+
+=====================
+Shared four-input OTA
+=====================
+
+1. Design
+=========
+
+The shared OTA is a fully differential gain-boosted folded cascode with one PMOS input pair
+for each stage on common NMOS folding nodes. It is the subcircuit ``ota`` of
+``cells/ota/ota.spice``, built from sg13_lv_nmos, sg13_lv_pmos and cap_cmim only. Every
+width, length and finger count is a parameter of ``cells/ota/sizes.spice``, the file that
+``python3 -m andlay.sizing.ota`` writes (``doc/sizing.rst``). The netlist holds the
+subcircuits in the following table.
+
+==================  ==================================================================
+Subcircuit          Contents
+==================  ==================================================================
+``ota_bias``        master diode on ``ibias``, PMOS and NMOS bias lines, the extra
+                    branch behind its reference device ``XMxref``, the references
+                    vrefn and vrefp of the folding nodes, the cascode replicas and the
+                    clamp levels
+``ota_boostn``      booster of an NMOS cascode: PMOS inputs folded into NMOS, with a
+                    PMOS follower clamp on its output
+``ota_boostp``      booster of a PMOS cascode: NMOS inputs folded into PMOS, with an NMOS
+                    follower clamp on its output
+``ota_core``        both input pairs, the tails and their mode switches, the NMOS
+                    sinks and cascodes, the PMOS loads and cascodes, the extra sinks and
+                    loads behind their mode switches
+``ota_cmfb``        two sense capacitors and two refresh sets of the switched-capacitor
+                    CMFB (``ota_cmfb_refresh``, ``ota_cmfb_switch``)
+==================  ==================================================================
+
+The ports of ``ota`` are listed below, in their order in the subcircuit line.
+
+==========================  =========  ===============================================
+Port                        Direction  Function
+==========================  =========  ===============================================
+inp1, inn1                  input      stage-1 summing nodes
+inp2, inn2                  input      stage-2 summing nodes
+outp, outn                  output     differential output
+mode1, mode1_b              input      stage-1 mode and its complement
+mode2, mode2_b              input      stage-2 mode and its complement
+phia, phia_b, phib, phib_b  input      CMFB refresh phases and their complements
+vcmo                        input      output common-mode reference
+vcmfb                       inout      CMFB control node, driven only by testbenches
+ibias                       input      reference current, 20 uA into the block
+vdd, vss                    supply     1.08 to 1.32 V
+==========================  =========  ===============================================
+
+Mode 1 turns on the tail switches of pair 1 and of the extra tail, the extra sinks and the
+extra loads. Mode 2 turns on the tail switch of pair 2 alone, so the extra branch runs only
+in stage-1 mode. Every switch of the core is driven by ``mode1``, ``mode1_b`` or ``mode2_b``,
+and ``mode2`` is a port with no load inside the block. Every increment of the extra branch
+is mirrored from ``XMxref``, so halving that device halves the tail, sink and load
+increments together.
+
+2. Openloop bench
+=================
+
+``benches/openloop.sp`` biases the OTA in each mode with the stage load of the sizing report
+at ``tt`` (1.476 pF on each output in stage-1 mode, 0.965 pF in stage-2 mode). The
+differential output, less a target voltage, returns to the active pair through 1 GOhm and
+1 F around VCMI (0.3 V), so the DC loop sets the output while the ac figures at 10 Hz are
+open-loop figures. The idle pair's gates sit at VCMI. The output common mode is closed on
+``vcmfb`` by a continuous-time stand-in of gain 20 around the CMFB's own bias level, and the
+refresh phases are held with set a across the sense capacitors.
+
+The DC gain with the outputs at VCMO +- 0.2 V and the output swing come from one DC sweep of
+the target over +-0.75 VDD in 10 mV steps, as the slope of the output over the input. The
+swing is the width of the differential output range over which that slope holds the 72 dB
+of the gain rows, which is the definition of the specification's ``output_swing`` row. The
+deck checks the sweep's slope at the balanced point against the ac gain and prints no swing
+if they differ by more than 0.5 dB. In the run of section 3 they agree within 0.001 dB at
+every corner.
+
+The deck writes every device's VDS, VDSAT, current and gm at the balanced point and at both
+extremes to ``oppoint.txt``, and ``python3 -m andlay.bench.oppoint`` (the bench's ``post``
+script) prints the least margin of the devices held to saturation and the largest clamp
+share. A device is held unless it is a switch, a diode, a clamp, a CMFB switch or a device
+idle in the mode (pair 2 in stage-1 mode, pair 1 and the extra branch in stage-2 mode). The
+clamp share is the clamp's gm times the booster's measured gain over the gm of the booster's
+input device, that is the clamp's share of the booster's output conductance.
+
+3. Openloop results
+===================
+
+The following table gives the small-signal figures of ``signoff run signoff/ota.toml -j 4``
+on the schematic, run on the tree of commit 3421d74. GBW is the ac gain at 10 MHz times
+10 MHz. Gain x is the lesser DC gain with the outputs at VCMO +- 0.2 V.
+
+==========  ======  ======  ===  ===  ======  ======  ===  ===  =======  =========
+Corner      Gain 1  Gain 1  UGF  GBW  Gain 2  Gain 2  UGF  GBW  Swing V  Boosters
+            dB      x dB    1    1    dB      x dB    2    2             dB
+                            MHz  MHz                  MHz  MHz
+==========  ======  ======  ===  ===  ======  ======  ===  ===  =======  =========
+tt          96.0    95.0    125  184  96.0    95.4    127  179  1.284    53.5
+tt_cold_lo  97.8    96.3    143  207  98.1    97.3    145  201  1.160    54.7
+tt_cold_hi  99.6    99.1    149  222  99.8    99.5    151  216  1.608    55.3
+tt_hot_lo   92.6    81.2    109  159  92.6    84.5    110  154  0.959    51.7
+tt_hot_hi   94.4    93.6    112  169  94.3    93.8    114  164  1.408    52.3
+ss_cold_lo  98.3    96.4    147  210  98.5    97.5    149  203  1.141    54.7
+ss_cold_hi  100.2   99.7    153  227  100.4   100.1   155  220  1.588    55.4
+ss_hot_lo   92.9    79.6    111  159  92.9    82.8    112  154  0.925    51.7
+ss_hot_hi   94.8    93.9    114  170  94.7    94.2    116  164  1.376    52.6
+ff_cold_lo  97.4    96.2    141  207  97.7    97.1    143  201  1.187    54.5
+ff_cold_hi  99.1    98.7    146  220  99.4    99.1    149  215  1.634    55.0
+ff_hot_lo   92.1    82.2    108  160  92.1    85.5    109  155  0.978    51.1
+ff_hot_hi   93.9    93.2    111  169  93.7    93.2    113  164  1.431    51.7
+ss_1v08     95.3    87.9    123  180  95.4    90.6    125  174  1.031    53.1
+==========  ======  ======  ===  ===  ======  ======  ===  ===  =======  =========
+
+The least DC gain is 92.1 dB in both modes, at ``ff_hot_lo``, against the 72 dB of
+``dc_gain_stage1`` and ``dc_gain_stage2``. With the outputs at VCMO +- 0.2 V the gain falls
+to 79.6 dB in stage-1 mode and 82.8 dB in stage-2 mode, both at ``ss_hot_lo``, against the
+72 dB of the own rows ``gain_extreme_stage1`` and ``gain_extreme_stage2``. The swing is the
+lesser of the two modes, and stage-1 mode is always the lesser. It misses the 1.0 V of the
+stretch row at ``ss_hot_lo``, ``tt_hot_lo`` and ``ff_hot_lo``. The unity-gain frequency
+misses the 300 MHz stretch row at every corner.
+
+The operating-point figures of the same run are given below, for both modes together.
+``cm`` is the larger distance of the output common mode from VCMO with the stand-in,
+``margin`` the least VDS - VDSAT of the held devices at the balanced point, ``margin x``
+the same with the outputs at VCMO +- 0.2 V, which no row holds.
+
+==========  =====  ======  ========  ======  ==========  ==========
+Corner      cm     Margin  Margin x  Clamp   Supply 1    Supply 2
+            mV     mV      mV        share   uA          uA
+==========  =====  ======  ========  ======  ==========  ==========
+tt          0.39   79.2    29.3      0.0020  866         653
+tt_cold_lo  0.35   73.8    11.3      0.0007  813         618
+tt_cold_hi  0.65   90.5    90.4      0.0003  839         633
+tt_hot_lo   0.31   54.9    -67.4     0.0062  889         671
+tt_hot_hi   0.35   85.5    49.4      0.0036  912         684
+ss_cold_lo  0.46   69.2    5.3       0.0001  780         597
+ss_cold_hi  0.77   87.0    86.9      0.0000  807         612
+ss_hot_lo   0.17   60.5    -78.7     0.0014  860         652
+ss_hot_hi   0.47   87.9    39.2      0.0008  883         666
+ff_cold_lo  0.30   77.3    19.8      0.0032  844         638
+ff_cold_hi  0.57   92.8    92.6      0.0015  870         653
+ff_hot_lo   0.51   52.2    -57.3     0.0200  919         690
+ff_hot_hi   0.35   67.2    58.9      0.0097  941         703
+ss_1v08     0.33   67.2    -36.9     0.0005  823         626
+==========  =====  ======  ========  ======  ==========  ==========
+
+The least margin at the balanced point is 52.2 mV, on the extra load ``XMloadxa`` at
+``ff_hot_lo``, against the 50 mV of the own row ``saturation_margin``. The least margin sits
+on the extra load at five corners, on the output mirror device of a PMOS-side booster
+(``XMmir2``) at eight, among them every cold corner, and on a cascode of an NMOS-side booster at
+``ff_hot_hi``. The largest clamp share is 0.020 at ``ff_hot_lo`` against 0.1.
+
+4. Margins at the output extremes
+=================================
+
+The table below gives each held device of the core in stage-1 mode at ``ss_hot_lo``, the
+corner of the least gain at the extremes, from the same run (``python3 -m
+andlay.bench.oppoint --table`` on its ``oppoint.txt``). The columns are VDS - VDSAT in mV
+at the balanced point and with the differential output at +0.4 V and -0.4 V.
+
+===============================  ========  ======  ======
+Device                           Balanced  +0.4 V  -0.4 V
+===============================  ========  ======  ======
+``XMtail``, ``XMtailx``          131.8     131.8   131.8
+``XMp1a``, ``XMp1b``             412.4     412.4   412.4
+``XMsinka``, ``XMsinkb``         95.0      94.9    94.9
+``XMsinkxa``, ``XMsinkxb``       86.8      86.7    86.7
+``XMncasa`` (outn)               131.3     -78.7   335.1
+``XMncasb`` (outp)               131.3     335.1   -78.7
+``XMpcasa`` (outn)               175.1     376.0   -27.7
+``XMpcasb`` (outp)               175.1     -27.7   376.0
+``XMloada``, ``XMloadb``         66.7      66.7    66.7
+``XMcmfba``, ``XMcmfbb``         66.3      66.3    66.2
+``XMloadxa``, ``XMloadxb``       60.5      60.5    60.5
+===============================  ========  ======  ======
+
+At the extremes only the output cascodes lose saturation: the NMOS cascode of the low output
+is 79 mV into triode and the PMOS cascode of the high output 28 mV. The boosters hold the
+folding nodes, so the sinks and loads do not move, and the boosted cascodes keep most of their
+gain, which is why the gain at the extremes is held and the margin there is not. No other
+device of the OTA falls below 50 mV at the extremes at this corner.
+
+5. Comparison with the sizing
+=============================
+
+The sizing model of ``doc/sizing.rst`` and the openloop bench are compared at ``tt`` in the
+table below (model from ``build/sizing/report.json`` of the committed sizes, bench from the
+run of section 3).
+
+============================  ===============  ===============  ===============  ===============
+Figure                        Stage 1, model   Stage 1, bench   Stage 2, model   Stage 2, bench
+============================  ===============  ===============  ===============  ===============
+DC gain, balanced (dB)        97.7             96.0             97.8             96.0
+DC gain at +-0.2 V (dB)       96.8             95.0             97.2             95.4
+GBW (MHz)                     188              184              177              179
+Supply current (uA)           827              866              622              653
+Least margin (mV)             85.1 (loadx)     79.2 (loadxa)    85.1 (loadx)     --
+============================  ===============  ===============  ===============  ===============
+
+The gain is 1.7 to 1.8 dB below the model, and the gain-bandwidth agrees within 2%, so neither
+a factor of two in gm or load nor a lost booster would pass unseen. The unity-gain frequency
+is another matter. The model's GBW with its folding-node pole (461 MHz in stage-1 mode) puts
+the 0 dB crossing near 175 MHz, while the bench reads 125 MHz with a phase of -116 degrees. A
+run of the same deck at ``tt`` with 1 uF on each booster output, which freezes the boosters
+for the ac analysis, read 171 MHz and -110 degrees, so the missing 50 MHz is the boosters'
+own response above their unity-gain frequency (about 55 MHz), not an unmodelled pole of the
+core. The closed loop crosses over near beta times GBW, about 40 MHz, below the boosters'
+unity-gain frequency, and its phase margin is the subject of the loop bench.
+
+The supply current is 5% above the model in both modes, which includes the 20 uA reference.
+
+6. Start-up
+===========
+
+The start-up bench (``benches/startup.sp``) powers the OTA from every node at 0 V. The
+transient starts with uic, and the supply, VCMO, VCMI and the 20 uA reference ramp together
+from zero over 200 ns. Ideal phase and mode sources clock the switched-capacitor CMFB as in
+the control-logic timing, so the OTA alternates between stage-1 and stage-2 mode every
+50 ns. The inputs are held at VCMI, and each output carries 1.476 pF. No figure is printed
+when an output or vcmfb ends near a rail, when less than 100 uA is drawn, or when the common
+mode still moves more than 2 mV a period at 2.5 us. The start-up time is the time after which
+the output common mode stays within 20 mV of its waveform in the last period. The table below
+gives the figures of the run of section 3, at the two corners of the own rows.
+
+============  ========  ===========  ===========  ===========  =======
+Corner        Start-up  Largest CM   CM at phia_e CM at phib_e Supply
+              ns        error mV     fall mV      fall mV      uA
+============  ========  ===========  ===========  ===========  =======
+ss_cold_lo    1610      71.3         -47.2        55.1         726.7
+ff_hot_hi     1356      208.6        -150.5       127.3        868.1
+============  ========  ===========  ===========  ===========  =======
+
+The OTA starts at both corners, within the 2000 ns of the own row ``startup_time``. Runs of
+copies of the deck of commit 2960dc3 outside CI with vcmfb, or the outputs and the NMOS booster outputs,
+starting at VDD reached the same periodic state within 1.82 us. The output common mode does
+not hold VCMO. It moves with every mode change and reads up to 209 mV off VCMO at
+``ff_hot_hi``, against the 20 mV of the own stretch row ``startup_cm``. This is design review
+case 32, and it is open.
+
+7. Open items
+=============
+
+The items below are open after this release of the netlist, each with its row in
+``signoff/pending``.
+
+- ``ugf_stage1`` is missed at every corner (107.8 MHz at ``ff_hot_lo``), as predicted by the
+  sizing.
+- ``output_swing`` is missed at the three hot low-supply corners (0.925 V at ``ss_hot_lo``),
+  where the output cascodes leave saturation first.
+- The switched-capacitor CMFB does not hold the output common mode through the mode changes
+  (section 6, design review case 32).
+- The openloop bench uses the stage load at ``tt`` at every corner. The sizing report's loads
+  vary from 1.44 to 1.50 pF in stage-1 mode over the corners.
