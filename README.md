@@ -57,8 +57,9 @@ signoff/primitives.toml, named from its parameters, such as `diffpair_p_w3_l0p3_
 |------|----------|
 | andlay/ | technology data, PCell access, drawing helpers, primitives, build, structure check |
 | andlay/sizing/ | gm/ID table generator and reader, switch and stage loads, OTA sizing, transistor-level probe |
+| andlay/bench/ | readers of the OTA benches' output (the openloop bench's operating points) |
 | cells/ota/ | OTA netlist, its design choices and loads, and the generated sizes |
-| benches/ | ngspice decks of the characterisation benches |
+| benches/ | ngspice decks of the characterisation benches and of the OTA |
 | signoff/ | configurations, copies of the locked specification, open items |
 | tests/ | unit tests, grid points (cases/), fault patches (faults/) |
 | doc/ | design review table, bench notes, load sizing and OTA sizing reports |
@@ -85,3 +86,11 @@ cells/ota/load.toml, and writes the sizes to cells/ota/sizes.spice, which the ne
 `python3 -m andlay.sizing.probe --corners tt` simulates the sized netlist in ngspice as a
 second opinion on the model. The method, the predictions at every corner and the comparison
 are in doc/load_sizing.rst and doc/sizing.rst.
+
+## 6. OTA sign-off
+
+signoff/ota.toml signs off the cell `ota` against the locked specification
+signoff/ota.limits.toml and the project's own rows. Until the OTA layout exists the rows are
+held to the schematic. `signoff sim signoff/ota.toml openloop --schematic --corner tt` prints
+the openloop bench's figures at one corner. The netlist, the benches and their results at the
+14 corners are described in doc/ota.rst.
