@@ -17,7 +17,7 @@ it.
 Each run below was a fresh clone of main with an empty HOME, started as ``taskset -c 0,1 bash
 .ci/run`` on the session's machine. The run of 70857a8 had a copy of the shared folder beside the
 clone, as CI has, and the run of ab80489 had none, so its lock check had nothing to compare. The
-run of abe0261 also had the copy. The times are listed in the following table.
+runs of abe0261 and 0df2565 also had the copy. The times are listed in the following table.
 
 ==========  ==============================================  ===========  ==========  =========
 Commit      Contents                                        Cells        Wall time   CPU time
@@ -26,10 +26,12 @@ ab80489     mos row, rings, pair, mirror, gate, arrays      22           2 min 3
 70857a8     the same, with the bench arithmetic tests       22           2 min 43 s  3 min 44 s
 abe0261     the same with three more gates, gm/ID tables,   25           25 min 40 s 48 min 23 s
             OTA sizing check
+0df2565     the same with the OTA configuration (openloop   25 and ota   24 min 58 s 46 min 44 s
+            and start-up benches on the schematic)
 ==========  ==============================================  ===========  ==========  =========
 
-2. Parts of the last run
-========================
+2. Parts of the runs
+====================
 
 The parts of the run of abe0261 are listed in the following table. The first three come from
 the times of the files that each step wrote, and the check times from what ``signoff run
@@ -49,9 +51,14 @@ spec (four benches, 30-sample runs)      62 s
 faults (three, each rebuilt)             19 s
 =======================================  ==========
 
+The run of 0df2565 took 2 min 37 s for the spec check of ``signoff/ota.toml`` (the openloop
+bench at 14 corners with its reader, and the start-up bench at two corners) and 75 s for 484
+unit tests, and ended 42 s sooner than the run of abe0261 although it did more, because the
+machine was less loaded. Its largest process held 4.6 GB (``/usr/bin/time -v``).
+
 The tables take most of the run. The largest process held 4.9 GB, against the 24 GiB of a
-CI machine. The OTA and MDAC pair benches, the Monte Carlo run and the block faults are not
-built yet, and the plan gives them about 75 CPU minutes, so on 2 cores the whole run would
+CI machine. The loop, settle, modes, cmfb, noise and mc benches, the Monte Carlo run and the block faults
+are not built yet, and the plan gives them about 75 CPU minutes, so on 2 cores the whole run would
 reach about 63 minutes with the tables as they are. The tables or the benches must therefore
 be made cheaper before the OTA benches land, for example by building only the lengths and
 corners that the sizing reads.
