@@ -53,8 +53,9 @@ faults (three, each rebuilt)             19 s
 
 The run of 0df2565 took 2 min 37 s for the spec check of ``signoff/ota.toml`` (the openloop
 bench at 14 corners with its reader, and the start-up bench at two corners) and 75 s for 484
-unit tests, and ended 42 s sooner than the run of abe0261 although it did more, because the
-machine was less loaded. Its largest process held 4.6 GB (``/usr/bin/time -v``).
+unit tests. It ended 42 s sooner than the run of abe0261 although it did more. Both runs
+shared the machine with other jobs on the remaining cores, so their wall times are not
+comparable to within a minute. Its largest process held 4.6 GB (``/usr/bin/time -v``).
 
 The tables take most of the run. The largest process held 4.9 GB, against the 24 GiB of a
 CI machine. The loop, settle, modes, cmfb, noise and mc benches, the Monte Carlo run and the block faults
