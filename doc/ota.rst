@@ -212,7 +212,72 @@ unity-gain frequency, and its phase margin is the subject of the loop bench.
 
 The supply current is 5% above the model in both modes, which includes the 20 uA reference.
 
-6. Start-up
+6. Loop bench
+=============
+
+``benches/loop.sp`` closes each stage's amplify-phase network around its pair: Cs from the
+summing node to ac ground (750 and 375 fF a side), Cf from the opposite output (250 and
+125 fF), the summing-node parasitic (25 and 20 fF), 100 MOhm from each summing node to VCMI,
+and the next stage's load of section 2 on each output. The other stage's network is reduced
+to 1 aF and its summing nodes are held at VCMI through 1 kOhm, as the reset switches hold
+them. The loop is broken between each summing node and its gate by a series voltage source
+and a shunt current source, driven in antiphase on the two halves, and Middlebrook's double
+injection gives the differential loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) from the voltage
+loop gain Tv and the current loop gain Ti. The common-mode loop is closed by the stand-in of
+the openloop bench, whose ideal output is broken by one series voltage source.
+
+The stand-in of both benches has a gain of 20 at DC, falling to 1 above 0.5 MHz. A stand-in
+of a flat gain of 20 crossed the common-mode loop over at 1.8 GHz in stage-1 mode with a phase
+margin of -17 degrees at ``tt``, which is harmless in a DC solve but not a loop worth
+measuring. The DC figures of the openloop bench did not change with the new stand-in.
+
+The table below gives the figures of ``signoff sim signoff/ota.toml loop --schematic`` at
+commit 69fd45d. PM is the phase margin at the crossover fc of the differential loop, and
+CM PM the phase margin of the common-mode loop.
+
+==========  ======  ======  ======  ======  ==========  ==========  =====
+Corner      PM 1    fc 1    PM 2    fc 2    CM PM 1     CM PM 2     cm
+            deg     MHz     deg     MHz     deg         deg         mV
+==========  ======  ======  ======  ======  ==========  ==========  =====
+tt          77.1    36.6    78.5    35.0    63.2        68.5        0.39
+tt_cold_lo  77.8    41.3    79.2    39.4    62.3        68.5        0.35
+tt_cold_hi  76.9    44.3    78.3    42.4    61.3        66.6        0.65
+tt_hot_lo   77.2    31.5    78.6    30.2    66.1        69.1        0.31
+tt_hot_hi   76.4    33.5    77.9    32.1    65.1        68.7        0.35
+ss_cold_lo  77.5    41.9    79.0    40.1    63.4        69.2        0.46
+ss_cold_hi  76.3    45.1    77.8    43.1    61.9        67.0        0.77
+ss_hot_lo   77.1    31.5    78.5    30.1    66.3        69.3        0.17
+ss_hot_hi   76.1    33.6    77.6    32.2    64.9        68.8        0.46
+ff_cold_lo  78.0    41.2    79.3    39.3    61.4        67.8        0.30
+ff_cold_hi  77.3    44.1    78.6    42.1    60.5        66.0        0.57
+ff_hot_lo   77.3    31.7    78.6    30.4    65.9        69.0        0.52
+ff_hot_hi   76.6    33.6    78.0    32.2    65.1        68.5        0.35
+ss_1v08     77.3    35.8    78.7    34.3    63.4        69.2        0.32
+==========  ======  ======  ======  ======  ==========  ==========  =====
+
+The least phase margin is 76.1 degrees in stage-1 mode and 77.6 degrees in stage-2 mode, both
+at ``ss_hot_hi``, against the 60 degrees of ``phase_margin_stage1`` and
+``phase_margin_stage2``. The sizing model gives 85 degrees at ``tt`` in both modes
+(``doc/sizing.rst``); the 8 degrees it misses are the booster response of section 5 and the
+poles that the model leaves out (design review 29). The common-mode loop keeps at least 60.5
+degrees, at ``ff_cold_hi``, against the 45 degrees of the own row ``cm_phase_margin``.
+
+The loop bench was checked once at ``tt`` against the closed loop of the same MDAC. Copies of
+its deck at commit 69fd45d, run with ngspice outside the sign-off, drive the Cs bottom plates
+instead of grounding them. A 10 mV differential step on the bottom plates settles to 0.1% in
+24.5 ns in stage-1 mode and 25.7 ns in stage-2 mode, with no overshoot above 1e-5 of the step,
+which puts the phase margin of a two-pole loop at 75.4 degrees or more. A two-pole step with
+the measured feedforward jump (-3.0% and -2.2% of the step) fits best at 77.3 degrees and
+36.2 MHz in stage-1 mode and at 78.6 degrees and 34.7 MHz in stage-2 mode. The loop gain
+H / (H0 - H), with H the ac transfer from the bottom plates to the output and H0 = -Cs/Cf,
+reads 76.0 degrees at 35.9 MHz and 77.7 degrees at 34.5 MHz. It is 1.1 and 0.8 degrees low
+because it keeps the feedforward through Cf (2.9% and 2.1% of H0 at the crossover), and it
+reads 77.2 and 78.7 degrees once that feedforward is removed. Every method agrees with the
+loop bench within 1.2 degrees. On an ideal two-stage loop whose loop gain is known from its
+node equations, the bench's double-injection lines give that loop gain to one part in 1e12,
+while the voltage injection alone would read 83.7 instead of 79.2 degrees.
+
+7. Start-up
 ===========
 
 The start-up bench (``benches/startup.sp``) powers the OTA from every node at 0 V. The
@@ -240,7 +305,7 @@ not hold VCMO. It moves with every mode change and reads up to 209 mV off VCMO a
 ``ff_hot_hi``, against the 20 mV of the own stretch row ``startup_cm``. This is design review
 case 32, and it is open.
 
-7. Open items
+8. Open items
 =============
 
 The items below are open after this release of the netlist, each with its row in
