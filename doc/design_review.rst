@@ -325,7 +325,9 @@ the test or run that covers it, and the status says whether that test exists tod
      - Minor
      - None: the 60 degree row holds. The limits are written in ``doc/sizing.rst``, section 7.
      - The loop bench.
-     - Not yet
+     - Covered now: 77.1 degrees at ``tt`` and at least 76.1 degrees over 14 corners in stage-1
+       mode (``signoff sim signoff/ota.toml loop --schematic`` at commit 69fd45d,
+       ``doc/ota.rst``, section 6)
    * - 30
      - No total noise budget: kT/C of 91 uV and an input noise of up to 90 uV together exceed the
        113 uV of quantisation noise, about 10.4 effective bits.
