@@ -70,7 +70,7 @@ REQUIRED = {
     "units.n2": ("length", "current", "finger"),
     "core": ("tail_units", "extra_units", "cmfb_share", "pair_length", "pair_finger", "pair_density",
              "ncas_length", "ncas_finger", "ncas_density", "pcas_length", "pcas_finger", "pcas_density",
-             "switch_length", "switch_drop_mv"),
+             "switch_length", "switch_drop_mv", "cmfb_length", "loadx_trim"),
     "booster_n": ("tail_units", "sink_units", "input", "cascode", "mirror", "mirror_cas", "clamp", "compensation"),
     "booster_p": ("tail_units", "source_units", "input", "cascode", "mirror", "mirror_cas", "clamp",
                   "compensation"),
@@ -192,7 +192,8 @@ class Model:
 
         # pmos unit line from a cascoded generator
         self.vsg_p = dv.diode("p", p.length, p.width * b["pgen_units"], self.i_unit_n * b["pgen_units"]).vgs
-        self.vsg_cm = dv.diode("p", p.length, p.width * b["cmgen_units"], self.i_unit_n * b["cmgen_units"]).vgs
+        self.vsg_cm = dv.diode("p", self.design["core"]["cmfb_length"], p.width * b["cmgen_units"],
+                               self.i_unit_n * b["cmgen_units"]).vgs
 
         # level-1 pmos line from a plain mirror
         vsg = self.vsg_p
@@ -618,7 +619,7 @@ def build(design, fingers_n, finger_p, tail_units, extra_units, switches=None, f
     sink = math.ceil(t["sink_design_ratio"] * tail_units * i_p / i_n - 1e-9)
     sinkx = math.ceil(t["sink_design_ratio"] * extra_units * i_p / i_n - 1e-9)
     permanent = round((sink * i_n - tail_units * i_p / 2) / i_p)
-    extra_load = round((sinkx * i_n - extra_units * i_p / 2) / i_p)
+    extra_load = round((sinkx * i_n - extra_units * i_p / 2) / i_p) + int(c["loadx_trim"])
     cmfb = max(1, round(c["cmfb_share"] * permanent))
     sizes.units = {"tail": tail_units, "extra": extra_units, "sink": sink, "sinkx": sinkx,
                    "load": permanent - cmfb, "cmfb": cmfb, "loadx": extra_load}
@@ -628,7 +629,7 @@ def build(design, fingers_n, finger_p, tail_units, extra_units, switches=None, f
     dev["core_sink"] = unit("n", sink)
     dev["core_sinkx"] = unit("n", sinkx)
     dev["core_load"] = unit("p", permanent - cmfb)
-    dev["core_cmfb"] = unit("p", cmfb)
+    dev["core_cmfb"] = replace(unit("p", cmfb), length=float(c["cmfb_length"]))
     dev["core_loadx"] = unit("p", extra_load)
 
     # pairs from the density at their nominal tail current
@@ -678,6 +679,7 @@ def build(design, fingers_n, finger_p, tail_units, extra_units, switches=None, f
                                 ("bias_kn_sink", "n", b["kn_sink_units"]), ("bias_kp_src", "p", b["kp_src_units"]),
                                 ("bias_rp_source", "p", b["rp_src_units"])):
         dev[name] = unit(family, count)
+    dev["bias_cmdiode"] = replace(dev["bias_cmdiode"], length=float(c["cmfb_length"]))
     for name, units_of in (("bias_stack_cas", b["stack_units"]), ("bias_pgen_cas", b["pgen_units"]),
                            ("bias_cmgen_cas", b["cmgen_units"]), ("bias_xref_cas", b["xref_units"])):
         dev[name] = Device("n", gcas[0], gcas[1], units_of * dev["unit_n"].fingers)
