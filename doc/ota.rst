@@ -89,34 +89,35 @@ input device, that is the clamp's share of the booster's output conductance.
 3. Openloop results
 ===================
 
-The following table gives the small-signal figures of ``signoff run signoff/ota.toml -j 4``
-on the schematic, run on the tree of commit 3421d74. GBW is the ac gain at 10 MHz times
-10 MHz. Gain x is the lesser DC gain with the outputs at VCMO +- 0.2 V.
+The following table gives the small-signal figures of ``signoff run signoff/ota.toml -j 6``
+on the schematic, run on the tree of commit ec38bfb, which holds the CMFB resizing of
+section 7. GBW is the ac gain at 10 MHz times 10 MHz. Gain x is the lesser DC gain with the
+outputs at VCMO +- 0.2 V.
 
 ==========  ======  ======  ===  ===  ======  ======  ===  ===  =======  =========
 Corner      Gain 1  Gain 1  UGF  GBW  Gain 2  Gain 2  UGF  GBW  Swing V  Boosters
             dB      x dB    1    1    dB      x dB    2    2             dB
                             MHz  MHz                  MHz  MHz
 ==========  ======  ======  ===  ===  ======  ======  ===  ===  =======  =========
-tt          96.0    95.0    125  184  96.0    95.4    127  179  1.284    53.5
-tt_cold_lo  97.8    96.3    143  207  98.1    97.3    145  201  1.160    54.7
-tt_cold_hi  99.6    99.1    149  222  99.8    99.5    151  216  1.608    55.3
-tt_hot_lo   92.6    81.2    109  159  92.6    84.5    110  154  0.959    51.7
-tt_hot_hi   94.4    93.6    112  169  94.3    93.8    114  164  1.408    52.3
-ss_cold_lo  98.3    96.4    147  210  98.5    97.5    149  203  1.141    54.7
-ss_cold_hi  100.2   99.7    153  227  100.4   100.1   155  220  1.588    55.4
-ss_hot_lo   92.9    79.6    111  159  92.9    82.8    112  154  0.925    51.7
-ss_hot_hi   94.8    93.9    114  170  94.7    94.2    116  164  1.376    52.6
-ff_cold_lo  97.4    96.2    141  207  97.7    97.1    143  201  1.187    54.5
-ff_cold_hi  99.1    98.7    146  220  99.4    99.1    149  215  1.634    55.0
-ff_hot_lo   92.1    82.2    108  160  92.1    85.5    109  155  0.978    51.1
-ff_hot_hi   93.9    93.2    111  169  93.7    93.2    113  164  1.431    51.7
-ss_1v08     95.3    87.9    123  180  95.4    90.6    125  174  1.031    53.1
+tt          95.8    94.8    123  181  95.8    95.2    124  174  1.283    53.5
+tt_cold_lo  97.7    96.1    141  203  97.9    97.0    143  195  1.160    54.7
+tt_cold_hi  99.5    99.0    147  218  99.7    99.3    149  210  1.607    55.3
+tt_hot_lo   92.5    81.1    107  156  92.4    84.3    108  150  0.958    51.7
+tt_hot_hi   94.3    93.5    111  165  94.1    93.6    112  159  1.407    52.3
+ss_cold_lo  98.1    96.2    145  206  98.3    97.2    146  197  1.140    54.7
+ss_cold_hi  100.1   99.6    151  222  100.2   99.9    152  213  1.587    55.4
+ss_hot_lo   92.8    79.5    109  156  92.7    82.7    110  149  0.924    51.7
+ss_hot_hi   94.7    93.8    112  166  94.5    94.0    113  159  1.375    52.6
+ff_cold_lo  97.3    96.0    139  203  97.6    96.8    140  195  1.186    54.5
+ff_cold_hi  99.0    98.5    145  216  99.3    98.9    147  209  1.632    55.0
+ff_hot_lo   91.9    82.1    107  156  91.9    85.3    108  151  0.977    51.1
+ff_hot_hi   93.8    93.0    110  166  93.6    93.1    111  160  1.429    51.7
+ss_1v08     95.2    87.8    122  176  95.2    90.4    123  169  1.030    53.1
 ==========  ======  ======  ===  ===  ======  ======  ===  ===  =======  =========
 
-The least DC gain is 92.1 dB in both modes, at ``ff_hot_lo``, against the 72 dB of
+The least DC gain is 91.9 dB in both modes, at ``ff_hot_lo``, against the 72 dB of
 ``dc_gain_stage1`` and ``dc_gain_stage2``. With the outputs at VCMO +- 0.2 V the gain falls
-to 79.6 dB in stage-1 mode and 82.8 dB in stage-2 mode, both at ``ss_hot_lo``, against the
+to 79.5 dB in stage-1 mode and 82.7 dB in stage-2 mode, both at ``ss_hot_lo``, against the
 72 dB of the own rows ``gain_extreme_stage1`` and ``gain_extreme_stage2``. The swing is the
 lesser of the two modes, and stage-1 mode is always the lesser. It misses the 1.0 V of the
 stretch row at ``ss_hot_lo``, ``tt_hot_lo`` and ``ff_hot_lo``. The unity-gain frequency
@@ -131,23 +132,23 @@ the same with the outputs at VCMO +- 0.2 V, which no row holds.
 Corner      cm     Margin  Margin x  Clamp   Supply 1    Supply 2
             mV     mV      mV        share   uA          uA
 ==========  =====  ======  ========  ======  ==========  ==========
-tt          0.39   79.2    29.3      0.0020  866         653
-tt_cold_lo  0.35   73.8    11.3      0.0007  813         618
-tt_cold_hi  0.65   90.5    90.4      0.0003  839         633
-tt_hot_lo   0.31   54.9    -67.4     0.0062  889         671
-tt_hot_hi   0.35   85.5    49.4      0.0036  912         684
-ss_cold_lo  0.46   69.2    5.3       0.0001  780         597
-ss_cold_hi  0.77   87.0    86.9      0.0000  807         612
-ss_hot_lo   0.17   60.5    -78.7     0.0014  860         652
-ss_hot_hi   0.47   87.9    39.2      0.0008  883         666
-ff_cold_lo  0.30   77.3    19.8      0.0032  844         638
-ff_cold_hi  0.57   92.8    92.6      0.0015  870         653
-ff_hot_lo   0.51   52.2    -57.3     0.0200  919         690
-ff_hot_hi   0.35   67.2    58.9      0.0097  941         703
-ss_1v08     0.33   67.2    -36.9     0.0005  823         626
+tt          0.25   79.1    29.4      0.0020  898         685
+tt_cold_lo  0.26   73.8    11.3      0.0007  844         649
+tt_cold_hi  0.51   90.5    90.4      0.0003  871         665
+tt_hot_lo   0.13   54.8    -67.2     0.0062  922         703
+tt_hot_hi   0.26   85.4    49.6      0.0036  945         717
+ss_cold_lo  0.42   69.2    5.3       0.0001  811         627
+ss_cold_hi  0.73   87.0    86.9      0.0000  839         644
+ss_hot_lo   0.05   60.3    -78.5     0.0014  892         684
+ss_hot_hi   0.32   87.9    39.4      0.0008  916         698
+ff_cold_lo  0.16   77.3    19.9      0.0032  876         670
+ff_cold_hi  0.42   92.8    92.6      0.0015  902         686
+ff_hot_lo   0.29   52.0    -57.1     0.0200  952         722
+ff_hot_hi   0.21   67.2    59.2      0.0097  974         736
+ss_1v08     0.28   67.2    -36.9     0.0005  854         658
 ==========  =====  ======  ========  ======  ==========  ==========
 
-The least margin at the balanced point is 52.2 mV, on the extra load ``XMloadxa`` at
+The least margin at the balanced point is 52.0 mV, on the extra load ``XMloadxa`` at
 ``ff_hot_lo``, against the 50 mV of the own row ``saturation_margin``. The least margin sits
 on the extra load at five corners, on the output mirror device of a PMOS-side booster
 (``XMmir2``) at eight, among them every cold corner, and on a cascode of an NMOS-side booster at
@@ -168,13 +169,13 @@ Device                           Balanced  +0.4 V  -0.4 V
 ``XMp1a``, ``XMp1b``             412.4     412.4   412.4
 ``XMsinka``, ``XMsinkb``         95.0      94.9    94.9
 ``XMsinkxa``, ``XMsinkxb``       86.8      86.7    86.7
-``XMncasa`` (outn)               131.3     -78.7   335.1
-``XMncasb`` (outp)               131.3     335.1   -78.7
-``XMpcasa`` (outn)               175.1     376.0   -27.7
-``XMpcasb`` (outp)               175.1     -27.7   376.0
+``XMncasa`` (outn)               131.4     -78.5   335.3
+``XMncasb`` (outp)               131.4     335.3   -78.5
+``XMpcasa`` (outn)               175.0     375.9   -27.8
+``XMpcasb`` (outp)               175.0     -27.8   375.9
 ``XMloada``, ``XMloadb``         66.7      66.7    66.7
-``XMcmfba``, ``XMcmfbb``         66.3      66.3    66.2
-``XMloadxa``, ``XMloadxb``       60.5      60.5    60.5
+``XMcmfba``, ``XMcmfbb``         70.6      70.7    70.6
+``XMloadxa``, ``XMloadxb``       60.3      60.3    60.3
 ===============================  ========  ======  ======
 
 At the extremes only the output cascodes lose saturation: the NMOS cascode of the low output
@@ -193,24 +194,26 @@ run of section 3).
 ============================  ===============  ===============  ===============  ===============
 Figure                        Stage 1, model   Stage 1, bench   Stage 2, model   Stage 2, bench
 ============================  ===============  ===============  ===============  ===============
-DC gain, balanced (dB)        97.7             96.0             97.8             96.0
-DC gain at +-0.2 V (dB)       96.8             95.0             97.2             95.4
-GBW (MHz)                     188              184              177              179
-Supply current (uA)           827              866              622              653
-Least margin (mV)             85.1 (loadx)     79.2 (loadxa)    85.1 (loadx)     --
+DC gain, balanced (dB)        97.6             95.8             97.6             95.8
+DC gain at +-0.2 V (dB)       96.6             94.8             97.0             95.2
+GBW (MHz)                     184              181              172              174
+Supply current (uA)           858              898              653              685
+Least margin (mV)             85.0 (loadx)     79.1 (loadxa)    85.0 (loadx)     --
 ============================  ===============  ===============  ===============  ===============
 
-The gain is 1.7 to 1.8 dB below the model, and the gain-bandwidth agrees within 2%, so neither
+The gain is 1.8 dB below the model, and the gain-bandwidth agrees within 2%, so neither
 a factor of two in gm or load nor a lost booster would pass unseen. The unity-gain frequency
 is another matter. The model's GBW with its folding-node pole (461 MHz in stage-1 mode) puts
-the 0 dB crossing near 175 MHz, while the bench reads 125 MHz with a phase of -116 degrees. A
-run of the same deck at ``tt`` with 1 uF on each booster output, which freezes the boosters
-for the ac analysis, read 171 MHz and -110 degrees, so the missing 50 MHz is the boosters'
+the 0 dB crossing near 170 MHz, while the bench reads 123 MHz. At commit 3421d74, before the
+CMFB resizing, the bench read 125 MHz with a phase of -116 degrees at ``tt``, and a run of the
+same deck with 1 uF on each booster output, which freezes the boosters for the ac analysis,
+read 171 MHz and -110 degrees, so the missing 50 MHz is the boosters'
 own response above their unity-gain frequency (about 55 MHz), not an unmodelled pole of the
 core. The closed loop crosses over near beta times GBW, about 40 MHz, below the boosters'
 unity-gain frequency, and its phase margin is the subject of the loop bench.
 
-The supply current is 5% above the model in both modes, which includes the 20 uA reference.
+The supply current is 5% above the model in both modes, and the bench's figure includes the
+20 uA reference.
 
 6. Loop bench
 =============
@@ -231,39 +234,40 @@ of a flat gain of 20 crossed the common-mode loop over at 1.8 GHz in stage-1 mod
 margin of -17 degrees at ``tt``, which is harmless in a DC solve but not a loop worth
 measuring. The DC figures of the openloop bench did not change with the new stand-in.
 
-The table below gives the figures of ``signoff sim signoff/ota.toml loop --schematic`` at
-commit 69fd45d. PM is the phase margin at the crossover fc of the differential loop, and
-CM PM the phase margin of the common-mode loop.
+The table below gives the figures of the run of section 3 at commit ec38bfb. PM is the phase
+margin at the crossover fc of the differential loop, and CM PM the phase margin of the
+common-mode loop.
 
 ==========  ======  ======  ======  ======  ==========  ==========  =====
 Corner      PM 1    fc 1    PM 2    fc 2    CM PM 1     CM PM 2     cm
             deg     MHz     deg     MHz     deg         deg         mV
 ==========  ======  ======  ======  ======  ==========  ==========  =====
-tt          77.1    36.6    78.5    35.0    63.2        68.5        0.39
-tt_cold_lo  77.8    41.3    79.2    39.4    62.3        68.5        0.35
-tt_cold_hi  76.9    44.3    78.3    42.4    61.3        66.6        0.65
-tt_hot_lo   77.2    31.5    78.6    30.2    66.1        69.1        0.31
-tt_hot_hi   76.4    33.5    77.9    32.1    65.1        68.7        0.35
-ss_cold_lo  77.5    41.9    79.0    40.1    63.4        69.2        0.46
-ss_cold_hi  76.3    45.1    77.8    43.1    61.9        67.0        0.77
-ss_hot_lo   77.1    31.5    78.5    30.1    66.3        69.3        0.17
-ss_hot_hi   76.1    33.6    77.6    32.2    64.9        68.8        0.46
-ff_cold_lo  78.0    41.2    79.3    39.3    61.4        67.8        0.30
-ff_cold_hi  77.3    44.1    78.6    42.1    60.5        66.0        0.57
-ff_hot_lo   77.3    31.7    78.6    30.4    65.9        69.0        0.52
-ff_hot_hi   76.6    33.6    78.0    32.2    65.1        68.5        0.35
-ss_1v08     77.3    35.8    78.7    34.3    63.4        69.2        0.32
+tt          77.4    36.0    79.0    34.1    61.6        70.4        0.24
+tt_cold_lo  78.1    40.6    79.6    38.4    60.9        71.0        0.26
+tt_cold_hi  77.2    43.6    78.7    41.3    59.7        69.5        0.51
+tt_hot_lo   77.5    30.9    79.0    29.3    64.9        70.4        0.13
+tt_hot_hi   76.7    32.9    78.3    31.2    63.6        70.0        0.25
+ss_cold_lo  77.8    41.3    79.4    39.2    62.1        71.1        0.42
+ss_cold_hi  76.7    44.3    78.3    42.0    60.7        69.9        0.73
+ss_hot_lo   77.4    30.9    79.0    29.3    65.3        70.5        0.05
+ss_hot_hi   76.4    32.9    78.1    31.3    63.5        69.9        0.32
+ff_cold_lo  78.3    40.5    79.7    38.4    59.7        70.5        0.15
+ff_cold_hi  77.5    43.3    79.0    41.1    58.7        69.1        0.42
+ff_hot_lo   77.5    31.1    79.0    29.6    64.6        70.6        0.29
+ff_hot_hi   76.8    33.0    78.4    31.4    63.6        70.2        0.21
+ss_1v08     77.6    35.2    79.3    33.4    62.1        71.0        0.28
 ==========  ======  ======  ======  ======  ==========  ==========  =====
 
-The least phase margin is 76.1 degrees in stage-1 mode and 77.6 degrees in stage-2 mode, both
+The least phase margin is 76.4 degrees in stage-1 mode and 78.1 degrees in stage-2 mode, both
 at ``ss_hot_hi``, against the 60 degrees of ``phase_margin_stage1`` and
 ``phase_margin_stage2``. The sizing model gives 85 degrees at ``tt`` in both modes
 (``doc/sizing.rst``); the 8 degrees it misses are the booster response of section 5 and the
-poles that the model leaves out (design review 29). The common-mode loop keeps at least 60.5
+poles that the model leaves out (design review 29). The common-mode loop keeps at least 58.7
 degrees, at ``ff_cold_hi``, against the 45 degrees of the own row ``cm_phase_margin``.
 
-The loop bench was checked once at ``tt`` against the closed loop of the same MDAC. Copies of
-its deck at commit 69fd45d, run with ngspice outside the sign-off, drive the Cs bottom plates
+The loop bench was checked once at ``tt``, before the CMFB resizing, against the closed loop of
+the same MDAC. At commit 69fd45d the bench read 77.1 and 78.5 degrees. Copies of its deck at
+that commit, run with ngspice outside the sign-off, drive the Cs bottom plates
 instead of grounding them. A 10 mV differential step on the bottom plates settles to 0.1% in
 24.5 ns in stage-1 mode and 25.7 ns in stage-2 mode, with no overshoot above 1e-5 of the step,
 which puts the phase margin of a two-pole loop at 75.4 degrees or more. A two-pole step with
@@ -277,8 +281,8 @@ loop bench within 1.2 degrees. On an ideal two-stage loop whose loop gain is kno
 node equations, the bench's double-injection lines give that loop gain to one part in 1e12,
 while the voltage injection alone would read 83.7 instead of 79.2 degrees.
 
-7. Start-up
-===========
+7. Start-up and the CMFB
+========================
 
 The start-up bench (``benches/startup.sp``) powers the OTA from every node at 0 V. The
 transient starts with uic, and the supply, VCMO, VCMI and the 20 uA reference ramp together
@@ -287,23 +291,59 @@ the control-logic timing, so the OTA alternates between stage-1 and stage-2 mode
 50 ns. The inputs are held at VCMI, and each output carries 1.476 pF. No figure is printed
 when an output or vcmfb ends near a rail, when less than 100 uA is drawn, or when the common
 mode still moves more than 2 mV a period at 2.5 us. The start-up time is the time after which
-the output common mode stays within 20 mV of its waveform in the last period. The table below
-gives the figures of the run of section 3, at the two corners of the own rows.
+the output common mode stays within 20 mV of its waveform in the last period.
 
-============  ========  ===========  ===========  ===========  =======
-Corner        Start-up  Largest CM   CM at phia_e CM at phib_e Supply
-              ns        error mV     fall mV      fall mV      uA
-============  ========  ===========  ===========  ===========  =======
-ss_cold_lo    1610      71.3         -47.2        55.1         726.7
-ff_hot_hi     1356      208.6        -150.5       127.3        868.1
-============  ========  ===========  ===========  ===========  =======
+The first netlist started, but its output common mode moved with every mode change, by
+-100 and +91 mV at the two sampling instants at ``tt`` (design review case 32). Runs of
+copies of the bench with parts of the circuit held static showed the cause. With the modes
+held, or with the extra branch's switches held on, the common mode stayed within 8.3 mV. The
+extra branch's bias lines vbnx and vbpx, each held by one 5 uA diode against hundreds of um
+of switched gates, were kicked at every mode change and took 25 to 50 ns to recover, and
+the increments did not balance exactly, because the extra branch's mirrors work at other
+drain voltages than their diodes (5.4 uA left to the CMFB device at ``tt``). The CMFB device
+had to take up the difference, and with about 0.87 pF of gate on vcmfb against 125 fF of
+sense and refresh capacitance the output moved about ten times as far as vcmfb. The sizes
+were changed as listed below (commit ec38bfb, ``cells/ota/design.toml``).
+
+======================================  =========  ==========
+Change                                  Before     After
+======================================  =========  ==========
+vcmfb devices and vcm diode, length     0.5 um     0.2 um
+extra-branch reference and mirror       1 unit     4 units
+extra load                              13 units   14 units
+sense and refresh capacitors            50, 12.5   75, 18.75
+                                        fF         fF
+======================================  =========  ==========
+
+The change adds 31 fF to each output and 32 uA to each mode. The table below gives the
+start-up figures before the change (commit 3421d74) and after it (the run of section 3).
+
+============  =======  ========  ===========  ===========  ===========  =======
+Corner        Commit   Start-up  Largest CM   CM at phia_e CM at phib_e Supply
+                       ns        error mV     fall mV      fall mV      uA
+============  =======  ========  ===========  ===========  ===========  =======
+ss_cold_lo    3421d74  1610      71.3         -47.2        55.1         726.7
+ff_hot_hi     3421d74  1356      208.6        -150.5       127.3        868.1
+ss_cold_lo    ec38bfb  1071      51.2         15.8         -1.6         733.2
+ff_hot_hi     ec38bfb  854       83.0         -18.2        12.0         878.0
+============  =======  ========  ===========  ===========  ===========  =======
 
 The OTA starts at both corners, within the 2000 ns of the own row ``startup_time``. Runs of
-copies of the deck of commit 2960dc3 outside CI with vcmfb, or the outputs and the NMOS booster outputs,
-starting at VDD reached the same periodic state within 1.82 us. The output common mode does
-not hold VCMO. It moves with every mode change and reads up to 209 mV off VCMO at
-``ff_hot_hi``, against the 20 mV of the own stretch row ``startup_cm``. This is design review
-case 32, and it is open.
+copies of the deck of commit 2960dc3 outside CI with vcmfb, or the outputs and the NMOS
+booster outputs, starting at VDD reached the same periodic state within 1.82 us. After the
+change the common mode at the sampling instants is within 18.2 mV of VCMO at these corners,
+but it still dips by 50 to 80 mV in the first 5 to 10 ns of each stage-1 phase, when the
+extra branch switches on, so the own stretch row ``startup_cm`` (20 mV over the whole period)
+is missed. The resizing study found no size change that removes the dip. Extra-branch
+increments that track each other, buffered bias lines or a vcm reference that follows the
+CMFB device would be netlist changes, and they are left open in case 32.
+
+The stand-in bench (``benches/standin.sp``) solves the OTA at ``tt`` once with the stand-in
+of the openloop and loop benches in each mode, and once with the switched-capacitor CMFB
+clocked from zero for 2.5 us, and compares the common mode at the sampling instants of the
+last period. In the run of section 3 the stand-in holds it at 0.23 and 0.25 mV above VCMO and
+the switched-capacitor CMFB at 3.0 and 5.8 mV, a gap of 5.6 mV against the 10 mV of the own
+row ``standin_gap``. Before the change the gap was 100.1 mV.
 
 8. Open items
 =============
@@ -311,11 +351,11 @@ case 32, and it is open.
 The items below are open after this release of the netlist, each with its row in
 ``signoff/pending``.
 
-- ``ugf_stage1`` is missed at every corner (107.8 MHz at ``ff_hot_lo``), as predicted by the
+- ``ugf_stage1`` is missed at every corner (106.6 MHz at ``ff_hot_lo``), as predicted by the
   sizing.
-- ``output_swing`` is missed at the three hot low-supply corners (0.925 V at ``ss_hot_lo``),
+- ``output_swing`` is missed at the three hot low-supply corners (0.924 V at ``ss_hot_lo``),
   where the output cascodes leave saturation first.
-- The switched-capacitor CMFB does not hold the output common mode through the mode changes
-  (section 6, design review case 32).
-- The openloop bench uses the stage load at ``tt`` at every corner. The sizing report's loads
-  vary from 1.44 to 1.50 pF in stage-1 mode over the corners.
+- The switched-capacitor CMFB lets the output common mode dip by up to 83 mV early in each
+  stage-1 phase (section 7, design review case 32).
+- The openloop and loop benches use the stage load at ``tt`` at every corner. The sizing
+  report's loads vary from 1.44 to 1.50 pF in stage-1 mode over the corners.
