@@ -12,8 +12,8 @@ Corners Outside the Locked Table
 The locked corner table pairs slow transistors with slow passives (``wcs``) and
 fast transistors with fast passives (``bcs``), and it has no skewed process.
 The crossings it leaves out were run once, outside CI, with the switch bench and
-the mirror bench of the primitive library. The OTA benches are not written yet,
-so the OTA has not been run at these corners.
+the mirror bench of the primitive library (sections 3 to 5), and with the
+openloop and loop benches of the OTA (section 6).
 
 The eight corners are listed in the following table. The supply and
 temperature of each were taken from the worst corners of the locked table. The
@@ -109,5 +109,66 @@ digit, as the table corners of the same process, supply and temperature
 (``ss_cold_lo``, ``ss_hot_lo``, ``ff_hot_lo`` and ``ff_hot_hi``). Neither cell
 holds a kit resistor or MIM capacitor, and the run shows that the extracted
 wiring of these cells does not change with the ``res`` and ``cap`` keys. The
-passive corners will matter for the capacitor array and the OTA, whose benches
-were not run here.
+passive corners matter for the capacitor array and the OTA, whose figures
+follow in section 6.
+
+6. OTA
+------
+
+The openloop and loop benches were run on the OTA schematic at commit ec38bfb,
+with the CMFB resizing of ``doc/ota.rst`` section 7, from a temporary
+configuration that included ``signoff/ota.toml`` and added the same eight
+corners, by the commands below.
+
+.. code-block:: text
+
+   signoff sim CONFIG openloop --schematic --corner sf_cold_lo,sf_hot_lo,fs_cold_lo,fs_hot_lo,ss_bcs_cold_lo,ss_bcs_hot_lo,ff_wcs_hot_lo,ff_wcs_hot_hi
+   signoff sim CONFIG loop --schematic --corner sf_cold_lo,sf_hot_lo,fs_cold_lo,fs_hot_lo,ss_bcs_cold_lo,ss_bcs_hot_lo,ff_wcs_hot_lo,ff_wcs_hot_hi
+
+The openloop figures are given in the following table, with the columns of
+``doc/ota.rst`` section 3.
+
+==============  ======  ======  ===  ======  ======  ===  =======  ======  ======
+Corner          Gain 1  Gain 1  UGF  Gain 2  Gain 2  UGF  Swing V  Margin  Clamp
+                dB      x dB    1    dB      x dB    2             mV      share
+                                MHz                  MHz
+==============  ======  ======  ===  ======  ======  ===  =======  ======  ======
+sf_cold_lo      97.6    95.8    139  97.8    96.8    140  1.139    73.5    0.0059
+sf_hot_lo       92.0    79.3    106  92.2    82.9    107  0.918    47.9    0.0345
+fs_cold_lo      97.8    96.4    144  98.0    97.2    146  1.180    72.6    0.0021
+fs_hot_lo       92.7    82.2    109  92.6    85.2    110  0.979    63.3    0.0132
+ss_bcs_cold_lo  98.1    96.2    140  98.3    97.2    143  1.140    69.2    0.0001
+ss_bcs_hot_lo   92.8    79.5    106  92.7    82.7    107  0.924    60.3    0.0014
+ff_wcs_hot_lo   91.9    82.1    109  91.9    85.3    110  0.977    52.0    0.0200
+ff_wcs_hot_hi   93.8    93.0    112  93.6    93.1    113  1.429    67.2    0.0097
+==============  ======  ======  ===  ======  ======  ===  =======  ======  ======
+
+The loop figures follow, with the columns of ``doc/ota.rst`` section 6, where CM
+PM is the lesser of the two modes.
+
+==============  ======  ======  ======  ======  ======  =====
+Corner          PM 1    fc 1    PM 2    fc 2    CM PM   cm
+                deg     MHz     deg     MHz     deg     mV
+==============  ======  ======  ======  ======  ======  =====
+sf_cold_lo      78.0    40.2    79.5    38.0    60.1    0.55
+sf_hot_lo       77.4    30.7    79.0    29.1    62.9    0.17
+fs_cold_lo      78.2    41.1    79.7    38.9    62.5    0.02
+fs_hot_lo       77.5    31.2    79.0    29.6    67.1    0.34
+ss_bcs_cold_lo  77.5    41.9    79.1    39.8    60.3    0.42
+ss_bcs_hot_lo   77.0    31.5    78.7    29.9    62.8    0.05
+ff_wcs_hot_lo   77.9    30.6    79.3    29.0    67.4    0.29
+ff_wcs_hot_hi   77.1    32.4    78.7    30.8    66.3    0.21
+==============  ======  ======  ======  ======  ======  =====
+
+Every binding row of the two benches is met at the eight corners, and so is
+every own row but one. The saturation margin is missed at ``sf_hot_lo``, where
+the extra load ``XMloadxa`` keeps 47.9 mV against the 50 mV of
+``saturation_margin``, and the fixed loads 52.3 mV. Fast PMOS and slow NMOS at
+85 C and 1.08 V leave the PMOS loads less room below vrefp than any corner of
+the locked table, whose least is 52.0 mV at ``ff_hot_lo``. The sizing reads only
+the tables of the locked corners, so it could not see this corner. The miss is
+listed under ``andlay:cross_corners``, and the mend is to size the PMOS unit and
+vrefp with a skewed corner in the sizing's set. The swing stretch row is also
+missed at ``sf_hot_lo`` (0.918 V) and ``fs_hot_lo`` (0.979 V), as at the hot
+low-supply corners of the locked table. The crossed passives move the
+unity-gain frequency by 1 to 3 MHz and the DC figures not at all.
