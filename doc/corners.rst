@@ -171,4 +171,4 @@ listed under ``andlay:cross_corners``, and the mend is to size the PMOS unit and
 vrefp with a skewed corner in the sizing's set. The swing stretch row is also
 missed at ``sf_hot_lo`` (0.918 V) and ``fs_hot_lo`` (0.979 V), as at the hot
 low-supply corners of the locked table. The crossed passives move the
-unity-gain frequency by 1 to 3 MHz and the DC figures not at all.
+unity-gain frequency by 2 to 5 MHz and the DC figures not at all.
