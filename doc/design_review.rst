@@ -178,9 +178,10 @@ the test or run that covers it, and the status says whether that test exists tod
    * - 15
      - The planted fault that halves the extra branch cannot fail ``settling_stage1``: with the
        current ratio at or below 0.8 the extra branch is about a quarter of the stage-1 current,
-       and the halved design still settles (model 42.2 ns at ff_hot_lo, probe 0.055% and review
-       transient 0.074% at 45 ns at ss_hot_lo). The halved branch raises the current ratio to
-       0.846 to 0.860 in the model and the probe.
+       and the halved design still settles (model 43.0 ns at ff_hot_lo and probe 0.062% at 45 ns
+       at ss_hot_lo after the CMFB resizing of case 32, review transient 0.074% at 45 ns at
+       ss_hot_lo before it). The halved branch raises the current ratio to 0.849 to 0.863 in the
+       model and the probe after the CMFB resizing of case 32.
      - Serious
      - No sizing fixes it, because fewer extra units break the ratio row first. The fault keeps its
        settling entry as a listed miss and gets a second entry that expects ``current_ratio``; the
@@ -188,14 +189,16 @@ the test or run that covers it, and the status says whether that test exists tod
      - Both fault entries in ``signoff/ota.toml`` once the settle and modes benches exist.
      - Not yet (``andlay:fault_extra_branch``)
    * - 16
-     - A slow booster doublet sets the last 0.1% at ss_hot_lo, where the model is optimistic (34.8
-       ns with the corrected slew, against 38.1 ns in the probe and 38.4 ns in the review). The booster unity-gain frequency
-       is only 1.3 to 1.5 times the closed-loop bandwidth at the hot corners, and the model takes
-       the nominal compensation capacitors at every corner.
+     - A slow booster doublet sets the last 0.1% at ss_hot_lo, where the model is optimistic (35.4
+       ns with the corrected slew, against 38.9 ns in the probe after the CMFB resizing of case 32,
+       and 38.4 ns in the review before it). The booster unity-gain frequency is only 1.3 to 1.6
+       times the closed-loop bandwidth at the hot corners after the CMFB resizing of case 32, and
+       the model takes the nominal compensation capacitors at every corner.
      - Moderate
-     - None in this release: the worst error at 45 ns is 0.045% in the probe and 0.061% in the
-       review, against 0.1%. Raising the booster unity-gain frequency to twice the closed-loop
-       bandwidth, below the fold pole, goes with the settle bench.
+     - None in this release: the worst error at 45 ns is 0.047% in the probe after the CMFB
+       resizing of case 32 and 0.061% in the review, against 0.1%. Raising the booster
+       unity-gain frequency to twice the closed-loop bandwidth, below the fold pole, goes with
+       the settle bench.
      - The settle bench at ss_hot_lo, reading the error at 45 ns; the probe of ``doc/sizing.rst``.
      - Not yet (``andlay:booster_doublet``)
    * - 17
@@ -283,10 +286,11 @@ the test or run that covers it, and the status says whether that test exists tod
      - Covered now
    * - 25
      - The sizing departs from the plan's section 4 and 2.4: input pairs of 0.13 um (plan 0.3 um),
-       Cother of 1289 and 1027 fF (450 and 350 fF), effective loads of 1.98 and 1.38 pF (1.16 and
-       0.66 pF), tails of 210 and 140 uA (175 and 100 uA), supply of 0.83 and 0.62 mA (0.59 and
-       0.40 mA), a current ratio of 0.75 (0.68), gates of 70/86.9, 30/52.5 and 20/35 um (about
-       53/106 um) and a sink design ratio of 1.40 (1.25).
+       Cother of 1320 and 1058 fF (450 and 350 fF), effective loads of 2.01 and 1.41 pF (1.16 and
+       0.66 pF), tails of 210 and 140 uA (175 and 100 uA), supply of 0.86 and 0.65 mA (0.59 and
+       0.40 mA), a current ratio of 0.76 (0.68), gates of 70/86.9, 30/52.5 and 20/35 um (about
+       53/106 um) and a sink design ratio of 1.40 (1.25). Cother, the effective loads, the supply
+       and the current ratio are those after the CMFB resizing of case 32.
      - Moderate
      - The values and their reasons are in ``doc/load_sizing.rst`` and ``doc/sizing.rst``, and this
        row records them as the deviations from the plan, whose text is not kept in this repository.
@@ -303,8 +307,8 @@ the test or run that covers it, and the status says whether that test exists tod
      - The CI timing record.
      - Not yet (``andlay:ci_budget``)
    * - 27
-     - Stage 1 settles with 24% margin in the model and 18% in the probe, above the 10 to 15%
-       target, because the current ratio sets the extra branch.
+     - Stage 1 settles with 22% margin in the model and 16% in the probe after the CMFB resizing
+       of case 32, above the 10 to 15% target, because the current ratio sets the extra branch.
      - Minor
      - None: the current-ratio row binds first. Listed as a predicted miss of a sizing target.
      - ``doc/sizing.rst``, sections 2 and 3.
