@@ -37,10 +37,11 @@ the test or run that covers it, and the status says whether that test exists tod
        by VCMI - VCMO, and each summing node has a high-value DC path to VCMI.
      - Output common mode within 20 mV of VCMO in every AC bench at every corner, and one
        comparison of the stand-in with the cmfb bench at tt.
-     - The openloop bench holds it by the own row ``output_common_mode``: at most 0.77 mV at
-       ``ss_cold_hi`` over 14 corners in ``signoff run signoff/ota.toml`` on the tree of commit
-       3421d74 (``doc/ota.rst``, section 3). The loop, noise and mc benches and the comparison
-       with the cmfb bench are not written yet
+     - The openloop and loop benches hold it by the own rows ``output_common_mode`` and
+       ``loop_common_mode``: at most 0.73 mV at ``ss_cold_hi`` over 14 corners in ``signoff run
+       signoff/ota.toml`` on the tree of commit ec38bfb (``doc/ota.rst``, sections 3 and 6). The
+       stand-in bench compares the stand-in with the clocked switched-capacitor CMFB at ``tt``
+       (5.6 mV, own row ``standin_gap``). The noise and mc benches are not written yet
    * - 2
      - With mode1 and mode2 exchanged the output stays near zero, and a final value taken from the
        same faulty clocking held longer is also near zero, so settling read about 0%.
@@ -113,9 +114,9 @@ the test or run that covers it, and the status says whether that test exists tod
        its cascode gate at every corner.
      - The operating-point check of the openloop bench, with every device saturated by at least
        50 mV at 14 corners.
-     - Covered now: the own row ``saturation_margin`` of the openloop bench, least 52.2 mV at
+     - Covered now: the own row ``saturation_margin`` of the openloop bench, least 52.0 mV at
        ``ff_hot_lo`` over 14 corners in ``signoff run signoff/ota.toml`` on the tree of commit
-       3421d74 (``doc/ota.rst``, section 3)
+       ec38bfb (``doc/ota.rst``, section 3)
    * - 9
      - At a full-scale input with D = +-3 every DAC unit is switched to a reference equal to VIN,
        so the Cs units hold no charge. A missing unit then left only the finite-gain error of
@@ -144,7 +145,8 @@ the test or run that covers it, and the status says whether that test exists tod
        corrected in the andlay architecture, section 4.
      - The ``ugf_stage1`` figure of the openloop bench. The sizing probe measured 107 to
        156 MHz, listed as a predicted miss.
-     - Measured: 107.8 to 153.0 MHz over 14 corners (``doc/ota.rst``, section 3), listed as
+     - Measured: 106.6 to 150.7 MHz over 14 corners after the CMFB resizing of case 32
+       (``doc/ota.rst``, section 3), listed as
        ``andlay:ota:ugf_stage1``
    * - 12
      - The gain error is measured only at zero residue, where the finite-gain error is zero at any
@@ -241,8 +243,8 @@ the test or run that covers it, and the status says whether that test exists tod
      - None: the gain row (72 dB) holds with 7.5 dB to spare in the probe, and ``output_swing`` is
        a stretch row, listed as a predicted miss.
      - The openloop bench at the hot corners with the outputs at VCMO +- 0.2 V.
-     - Covered now by the own rows ``gain_extreme_stage1`` and ``gain_extreme_stage2`` (79.6 and
-       82.8 dB at ``ss_hot_lo``); ``output_swing`` reads 0.925 V there
+     - Covered now by the own rows ``gain_extreme_stage1`` and ``gain_extreme_stage2`` (79.5 and
+       82.7 dB at ``ss_hot_lo`` after the CMFB resizing); ``output_swing`` reads 0.924 V there
        (``andlay:ota:output_swing``)
    * - 21
      - The switched-capacitor CMFB senses through 50 + 12.5 fF into about 1.2 pF of load-device
@@ -263,8 +265,8 @@ the test or run that covers it, and the status says whether that test exists tod
        probe checks every device's margin. Tables at the drawn finger widths go with the OTA
        layout.
      - Transistor-level margins of 50 mV at 14 corners.
-     - Covered now by ``saturation_margin`` of the openloop bench; the extra loads keep 52.2 to
-       66 mV at the hot low-supply corners
+     - Covered now by ``saturation_margin`` of the openloop bench; the extra loads keep 52.0 to
+       60.3 mV at the hot low-supply corners
    * - 23
      - The stage-2 feedback gate is redundant: the bottom plate of Cf2 is on the OTA output in both
        phases. Without it and Cf2's sampling gate, the review's model evaluation lowers the loads
@@ -329,9 +331,9 @@ the test or run that covers it, and the status says whether that test exists tod
      - Minor
      - None: the 60 degree row holds. The limits are written in ``doc/sizing.rst``, section 7.
      - The loop bench.
-     - Covered now: 77.1 degrees at ``tt`` and at least 76.1 degrees over 14 corners in stage-1
-       mode (``signoff sim signoff/ota.toml loop --schematic`` at commit 69fd45d,
-       ``doc/ota.rst``, section 6)
+     - Covered now: 77.4 degrees at ``tt`` and at least 76.4 degrees over 14 corners in stage-1
+       mode (``signoff run signoff/ota.toml`` on the tree of commit ec38bfb, ``doc/ota.rst``,
+       section 6)
    * - 30
      - No total noise budget: kT/C of 91 uV and an input noise of up to 90 uV together exceed the
        113 uV of quantisation noise, about 10.4 effective bits.
