@@ -96,6 +96,36 @@ def test_missing_design_key_fails(tmp_path):
         ota.read_design(path)
 
 
+@pytest.mark.parametrize("value", ["0.5", '"1"', "true"])
+def test_extra_load_trim_of_no_whole_units_fails(tmp_path, value):
+    text = ota.DESIGN.read_text().replace("loadx_trim     = 1 ", f"loadx_trim     = {value} ")
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="loadx_trim must be a whole number"):
+        ota.read_design(path)
+
+
+@pytest.mark.parametrize("key", ["cmfb_length", "loadx_trim"])
+def test_missing_cmfb_key_fails(tmp_path, key):
+    text = "\n".join(line for line in ota.DESIGN.read_text().splitlines() if not line.startswith(key))
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=f"lacks {key}"):
+        ota.read_design(path)
+
+
+def test_cmfb_length_and_trim_reach_the_devices():
+    design = ota.read_design()
+    design["core"]["cmfb_length"] = 0.3
+    base = ota.build(design, 2, 8.0, 28, 14, fingers_p=2)
+    design["core"]["loadx_trim"] = 3
+    trimmed = ota.build(design, 2, 8.0, 28, 14, fingers_p=2)
+    assert base.devices["core_cmfb"].length == 0.3
+    assert base.devices["bias_cmdiode"].length == 0.3
+    assert base.devices["core_load"].length == design["units"]["p"]["length"]
+    assert trimmed.units["loadx"] == base.units["loadx"] + 2
+
+
 def test_garbled_design_fails(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text("[targets\n")

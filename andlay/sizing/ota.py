@@ -100,6 +100,9 @@ def read_design(path=DESIGN):
         missing = [key for key in keys if key not in table]
         if missing:
             raise SizingError(f"{path}: [{section}] lacks {', '.join(missing)}")
+    trim = design["core"]["loadx_trim"]
+    if isinstance(trim, bool) or not isinstance(trim, int):
+        raise SizingError(f"{path}: [core] loadx_trim must be a whole number of units, not {trim!r}")
     return design
 
 
@@ -619,7 +622,7 @@ def build(design, fingers_n, finger_p, tail_units, extra_units, switches=None, f
     sink = math.ceil(t["sink_design_ratio"] * tail_units * i_p / i_n - 1e-9)
     sinkx = math.ceil(t["sink_design_ratio"] * extra_units * i_p / i_n - 1e-9)
     permanent = round((sink * i_n - tail_units * i_p / 2) / i_p)
-    extra_load = round((sinkx * i_n - extra_units * i_p / 2) / i_p) + int(c["loadx_trim"])
+    extra_load = round((sinkx * i_n - extra_units * i_p / 2) / i_p) + c["loadx_trim"]
     cmfb = max(1, round(c["cmfb_share"] * permanent))
     sizes.units = {"tail": tail_units, "extra": extra_units, "sink": sink, "sinkx": sinkx,
                    "load": permanent - cmfb, "cmfb": cmfb, "loadx": extra_load}
