@@ -14,7 +14,11 @@ simulation, and case 14, found while the first primitives were taken through LVS
 to 31 come from the review of the OTA sizing of release 0.2, held by a helper that had no
 part in the sizing and was given the issue, the locked specification, the plan and the
 changed files; it read them and ran its own ngspice decks of the sized netlist, which were
-not kept. Case 32 was found by the start-up bench of the OTA netlist. Each row gives the fix now in the plan or the design, or the reason for none, and
+not kept. Case 32 was found by the start-up bench of the OTA netlist. Cases 33 to 38 come
+from the review of the CMFB resizing of case 32 (commit ec38bfb), held by a helper that had
+no part in it and was given the plan, the locked specification, the change and its figures;
+it ran its own decks, including a closed-loop bench of both stages with ideal switches and
+the switched-capacitor CMFB clocked, which were not kept. Each row gives the fix now in the plan or the design, or the reason for none, and
 the test or run that covers it, and the status says whether that test exists today.
 
 .. list-table::
@@ -360,10 +364,82 @@ the test or run that covers it, and the status says whether that test exists tod
        CMFB device at a mode change (openloop bench at ``tt`` and ``ff_hot_hi``). Found by the
        start-up bench of release 0.2, on the schematic.
      - Serious
-     - None yet. The cause is being measured and the CMFB resized (gate capacitance on vcmfb
-       against the sense capacitors, balance of the extra increments, the vcm replica); the
-       change gets its own review. The openloop, loop and noise benches are not affected,
-       since their stand-in drives vcmfb.
-     - The own stretch row ``startup_cm`` of the start-up bench (71.3 and 208.6 mV in ``signoff
-       run signoff/ota.toml`` on the tree of commit 3421d74), and the cmfb bench.
-     - Not yet (``andlay:ota:startup_cm``)
+     - In part. Runs with parts of the circuit held static showed the cause: the extra
+       branch's bias lines are kicked at each mode change, its increments do not balance
+       exactly, and vcmfb carried 0.87 pF of gate against 125 fF of sense and refresh
+       capacitance. Commit ec38bfb shortened the vcmfb devices and the vcm diode to 0.2 um,
+       gave the extra-branch lines four units, the extra load one more unit and the sense and
+       refresh capacitors 75 and 18.75 fF (``doc/ota.rst``, section 7). The common mode at the
+       sampling instants is now within 18.2 mV at ``ss_cold_lo``, ``tt`` and ``ff_hot_hi``, but
+       it still dips early in each stage-1 phase (case 33).
+     - The own stretch row ``startup_cm`` of the start-up bench (51.2 and 83.0 mV at commit
+       ec38bfb, from 71.3 and 208.6 mV at 3421d74), the own row ``standin_gap``, and the cmfb
+       bench.
+     - Open (``andlay:ota:startup_cm``)
+   * - 33
+     - With the switched-capacitor CMFB clocked and a full-scale step every half period, the
+       stage-1 residue at 45 ns is off by -0.477% at ``tt_hot_lo``, -0.426% at ``ss_hot_lo`` and
+       -0.552% at ``ff_hot_lo``, against 0.1%, while the same bench with the stand-in reads at
+       most 0.038%. The common-mode dip at each stage-1 phase (-47 mV at 7 ns, -11 mV at 30 ns at
+       ``ss_hot_lo``) pushes the low output's cascode further into triode, and its booster
+       recovers slowly. The start-up bench, which has no differential swing, cannot see it.
+       At ``ss_1v08`` two mismatch samples read -0.073% and -0.037%.
+     - Serious
+     - None yet. 20 pF on both vbpx and vbnx brought ``tt_hot_lo`` to +0.094%, on either one
+       alone it did not, so both extra-branch bias lines need low-impedance drivers, or the
+       switch charge must be cancelled, with more headroom at the hot low-supply corners. That
+       is a netlist change and gets its own review.
+     - The settle bench (``settling_stage1``) with the switched-capacitor CMFB and the modes
+       clocked, at the hot low-supply corners and ``ss_1v08``, and the mc bench.
+     - Not yet (``andlay:cmfb_settling``)
+   * - 34
+     - The static common-mode error of the switched-capacitor CMFB is vcmfb - vcm, set by the
+       vcm reference. ``standin_gap`` reads 20.85 mV at ``ss_cold_hi`` and 18.06 mV at
+       ``ff_hot_lo`` against 10 mV, where the row holds only ``tt`` (5.6 mV). Over 40 mismatch
+       samples at ``tt`` the error has a mean of +4.9 mV and a sigma of 4.2 mV, mostly from the
+       one-unit vbp generator (3.2 mV) and the vcm reference (1.7 mV). At the hot low-supply
+       corners the gain at VCMO +- 0.2 V falls about 2.1 dB for each 10 mV of offset.
+     - Moderate
+     - None yet. A vcm replica biased at the CMFB device's drain voltage and carrying a copy of
+       its current, and larger generators, belong with the CMFB netlist change of case 33.
+     - The stand-in bench at the extreme corners and a Monte Carlo figure of vcmfb - vcm.
+     - Not yet (``andlay:cmfb_reference``)
+   * - 35
+     - The stand-in has a DC gain of 20, so ``output_common_mode`` and ``loop_common_mode`` print
+       a twentieth of the error that the switched-capacitor CMFB would leave (0.73 mV printed
+       stands for about 14.6 mV), and ``cm_phase_margin`` describes the stand-in's loop, which
+       crosses over near 60 to 90 MHz. The switched-capacitor loop with the phases held crosses
+       over at 23 to 36 MHz with 72 to 81 degrees at 14 corners.
+     - Moderate
+     - None in this release. The rows still guard the DC solve that design review 1 asked for;
+       a stand-in with a high-frequency gain near the measured divider (about 0.5) and a
+       vcmfb - vcm figure would make them speak for the real CMFB.
+     - The stand-in bench at more corners, and the settle and cmfb benches, which run the
+       switched-capacitor CMFB.
+     - Not yet (``andlay:standin_fidelity``)
+   * - 36
+     - The extra-load trim of one unit balances the extra branch at ``tt`` only. The surplus of
+       extra load and half the extra tail over the extra sink runs from -7.0 uA at
+       ``ff_hot_hi`` to +5.6 uA at ``ss_cold_lo``, and the vcmfb that the two modes need differs
+       by -6.4 to +4.7 mV. The trim was also read with ``int()``, so 0.5 became 0.
+     - Moderate
+     - The trim must now be a whole number (``test_extra_load_trim_of_no_whole_units_fails``).
+       Computing the balance from the mirrors' drain voltages in the sizing goes with case 33.
+     - The modes and cmfb benches over the corners.
+     - Not yet (``andlay:cmfb_reference``)
+   * - 37
+     - The resizing costs 32 uA in both modes: the supply ratio reaches 0.7737 at ``ss_cold_lo``
+       in the probe, above the 0.77 design value and 0.026 below the limit, and the model's
+       stage-2 settling at ``ff_hot_lo`` is 39.8 ns against its 40.18 ns guard.
+     - Minor
+     - None: both rows hold. The modes and settle benches will measure them.
+     - The modes and settle benches.
+     - Not yet
+   * - 38
+     - The stand-in and start-up decks compute their figures in the ngspice control language with
+       no test of that arithmetic (the larger of two gaps, the drift limit, a missing input), and
+       the 2 mV drift limit lets about 3.5 mV of unsettled error into a 10 mV row.
+     - Minor
+     - None yet; tests on a fixture deck, as the primitive benches have, go with the settle bench.
+     - Tests of the bench arithmetic.
+     - Not yet (``andlay:bench_tests``)
