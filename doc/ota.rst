@@ -332,9 +332,12 @@ The OTA starts at both corners, within the 2000 ns of the own row ``startup_time
 copies of the deck of commit 2960dc3 outside CI with vcmfb, or the outputs and the NMOS
 booster outputs, starting at VDD reached the same periodic state within 1.82 us. After the
 change the common mode at the sampling instants is within 18.2 mV of VCMO at these corners,
-but it still dips by 50 to 80 mV in the first 5 to 10 ns of each stage-1 phase, when the
-extra branch switches on, so the own stretch row ``startup_cm`` (20 mV over the whole period)
-is missed. The resizing study found no size change that removes the dip. Extra-branch
+but it still dips by 50 to 80 mV early in each stage-1 phase, when the extra branch switches
+on, so the own stretch row ``startup_cm`` (20 mV over the whole period) is missed. With a
+full-scale differential swing the dip lasts longer (-47 mV at 7 ns and -11 mV at 30 ns at
+``ss_hot_lo`` in the closed-loop bench of design review 33), and it pushes the low output's
+cascode further into triode. In that bench stage 1 misses 0.1% at 45 ns at the three hot
+low-supply corners (-0.43 to -0.55%), where the stand-in gives at most 0.038%. The resizing study found no size change that removes the dip. Extra-branch
 increments that track each other, buffered bias lines or a vcm reference that follows the
 CMFB device would be netlist changes, and they are left open in case 32.
 
@@ -356,6 +359,10 @@ The items below are open after this release of the netlist, each with its row in
 - ``output_swing`` is missed at the three hot low-supply corners (0.924 V at ``ss_hot_lo``),
   where the output cascodes leave saturation first.
 - The switched-capacitor CMFB lets the output common mode dip by up to 83 mV early in each
-  stage-1 phase (section 7, design review case 32).
+  stage-1 phase (section 7, design review case 32), and stage 1 is predicted to miss its
+  settling row at the hot low-supply corners until the extra-branch bias lines are driven
+  from a low impedance (case 33).
+- The stand-in gap is held at ``tt`` only and reads 18 to 21 mV at ``ff_hot_lo`` and
+  ``ss_cold_hi`` (case 34).
 - The openloop and loop benches use the stage load at ``tt`` at every corner. The sizing
   report's loads vary from 1.44 to 1.50 pF in stage-1 mode over the corners.
