@@ -385,10 +385,15 @@ the test or run that covers it, and the status says whether that test exists tod
        recovers slowly. The start-up bench, which has no differential swing, cannot see it.
        At ``ss_1v08`` two mismatch samples read -0.073% and -0.037%.
      - Serious
-     - None yet. 20 pF on both vbpx and vbnx brought ``tt_hot_lo`` to +0.094%, on either one
-       alone it did not, so both extra-branch bias lines need low-impedance drivers, or the
-       switch charge must be cancelled, with more headroom at the hot low-supply corners. That
-       is a netlist change and gets its own review.
+     - None in the netlist yet. 20 pF on both vbpx and vbnx brought ``tt_hot_lo`` to +0.094%, on
+       either one alone it did not. A later study on copies of the netlist and of the review's
+       bench found the fix: an NMOS of 70 um / 1 um from ``mode1_b`` to vbnx and a PMOS of
+       104 um / 0.5 um from ``mode1`` to vbpx, each with drain and source on the mode line,
+       inject the opposite charge at each mode edge. The stage-1 residue at 45 ns then read
+       -0.008, +0.003, -0.015 and -0.001% at ``tt_hot_lo``, ``ss_hot_lo``, ``ff_hot_lo`` and
+       ``tt``, with no added current and the openloop figures unchanged. It lands with the
+       settle bench that proves it, together with the sizing entries and an operating-point
+       reader that skips devices whose drain is their source.
      - The settle bench (``settling_stage1``) with the switched-capacitor CMFB and the modes
        clocked, at the hot low-supply corners and ``ss_1v08``, and the mc bench.
      - Not yet (``andlay:cmfb_settling``)
