@@ -360,8 +360,8 @@ The items below are open after this release of the netlist, each with its row in
   where the output cascodes leave saturation first.
 - The switched-capacitor CMFB lets the output common mode dip by up to 83 mV early in each
   stage-1 phase (section 7, design review case 32), and stage 1 is predicted to miss its
-  settling row at the hot low-supply corners until the extra-branch bias lines are driven
-  from a low impedance (case 33).
+  settling row at the hot low-supply corners until the charge-cancelling devices that a
+  study found for the extra-branch bias lines land with the settle bench (case 33).
 - The stand-in gap is held at ``tt`` only and reads 18 to 21 mV at ``ff_hot_lo`` and
   ``ss_cold_hi`` (case 34).
 - The openloop and loop benches use the stage load at ``tt`` at every corner. The sizing
