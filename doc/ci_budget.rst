@@ -17,7 +17,7 @@ it.
 Each run below was a fresh clone of main with an empty HOME, started as ``taskset -c 0,1 bash
 .ci/run`` on the session's machine. The run of 70857a8 had a copy of the shared folder beside the
 clone, as CI has, and the run of ab80489 had none, so its lock check had nothing to compare. The
-runs of abe0261, 0df2565 and dc51672 also had the copy. The times are listed in the following table.
+runs of abe0261, 0df2565, dc51672 and 1ce1066 also had the copy. The times are listed in the following table.
 
 ==========  ==============================================  ===========  ==========  =========
 Commit      Contents                                        Cells        Wall time   CPU time
@@ -30,6 +30,8 @@ abe0261     the same with three more gates, gm/ID tables,   25           25 min 
             and start-up benches on the schematic)
 dc51672     the same with the loop and stand-in benches     25 and ota   30 min 50 s 58 min 9 s
             and the resized CMFB
+1ce1066     the same with the sizing tests of the CMFB      25 and ota   28 min 9 s  52 min 54 s
+            keys and the review's documents
 ==========  ==============================================  ===========  ==========  =========
 
 2. Parts of the runs
@@ -63,6 +65,9 @@ The run of dc51672 took 5 min 13 s for the spec check of ``signoff/ota.toml`` (o
 loop benches at 14 corners, start-up at two, stand-in at one) and 93 s for the 484 unit tests.
 The machine carried more work beside it than in the earlier runs: the primitives spec check
 took 84 s against 55 s, on the same benches. Its largest process held 4.9 GB.
+
+The run of 1ce1066 took 5 min 6 s for the OTA spec check and 89 s for 490 unit tests, and
+its largest process held 4.6 GB.
 
 The tables take most of the run. The largest process held 4.9 GB, against the 24 GiB of a
 CI machine. The loop, settle, modes, cmfb, noise and mc benches, the Monte Carlo run and the block faults
