@@ -225,8 +225,9 @@ An AC run of the probe's open-loop deck at ``tt`` in stage 1, at the sizes befor
 resizing, with the gain printed at 1, 10, 50 and 100 MHz (not kept), showed the gain falling
 as gm / (2 pi 1.87 pF) up to 50 MHz, or 184 MHz extrapolated against the 188 MHz that the
 model gave for those sizes, and a phase of -118 degrees at 100 MHz. That run was not
-repeated at the present sizes. Further poles near the fold nodes and the boosters therefore
-pull the crossing down. The closed loops cross near beta times the gain-bandwidth, about
+repeated at the present sizes. The openloop bench traced the lower crossing to the boosters'
+own response above their unity-gain frequency: with the booster outputs frozen for the ac
+analysis it read 171 MHz instead of 125 MHz (``doc/ota.rst``, section 5). The closed loops cross near beta times the gain-bandwidth, about
 41 MHz at ``tt`` in stage 1, below that region.
 
 Where the probe settles after 25 ns, it settles between 20% faster and 10% slower than the
