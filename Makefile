@@ -9,12 +9,13 @@ CONFIGS      := signoff/primitives.toml signoff/ota.toml
 TABLES       := build/gmid
 GMID_JOBS    ?=
 SIZING_JOBS  ?= $(shell nproc)
+RTL          := build/rtl
 
 export KLAYOUT_PATH
 
-.PHONY: all install build tables sizing sizing-check test unit structure signoff clean kit pictures
+.PHONY: all install build tables sizing sizing-check test unit structure signoff clean kit pictures rtl rtl-test
 
-all: install build tables sizing-check
+all: install rtl build tables sizing-check
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -40,6 +41,20 @@ sizing: tables build
 sizing-check: tables build
 	$(PYTHON) -m andlay.sizing.ota --jobs $(SIZING_JOBS) --check cells/ota/sizes.spice
 
+# vlnggen ends with status 0 even when Verilator or the compiler fails, so the library is checked
+rtl: $(RTL)/control.so
+
+$(RTL)/control.so: rtl/control.v
+	mkdir -p $(RTL)
+	rm -rf $@ $(RTL)/control_obj_dir
+	cd $(RTL) && ngspice vlnggen ../../rtl/control.v > vlnggen.log 2>&1 || true
+	@test -f $@ || { tail -20 $(RTL)/vlnggen.log >&2; echo "rtl: vlnggen wrote no $@" >&2; exit 1; }
+
+rtl-test:
+	mkdir -p $(RTL)/tb
+	iverilog -g2012 -Wall -o $(RTL)/tb/control_tb.vvp rtl/control_tb.v rtl/control.v
+	vvp -n $(RTL)/tb/control_tb.vvp
+
 pictures: kit
 	$(KLAYOUT) -zz -r andlay/pictures.py -rd root=$(CURDIR)
 
@@ -53,6 +68,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all
+	$(MAKE) rtl-test
 	$(MAKE) unit
 	$(MAKE) structure
 	$(MAKE) signoff
