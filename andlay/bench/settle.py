@@ -1,0 +1,410 @@
+# ==============================================================================
+# settle.py  Sequence and figures of the settle bench
+# ==============================================================================
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BEGIN = "* begin sequence"
+END = "* end sequence"
+CONTROL_BEGIN = "* begin measures"
+CONTROL_END = "* end measures"
+GENERATOR = "python3 -m andlay.bench.settle --update"
+
+TICK_NS = 2.5
+START_NS = 12.5                 # tick 0 of the first period, after the logic's reset
+SWITCH_IN_TICK = 21.5           # phase b of period 0, the only edge is the fall of phia_e
+NORMAL = 18                     # ticks of an early phase
+HOLD = 200                      # ticks of an early phase in the reference run
+EDGE_NS = 0.02
+INPUT_EDGE_NS = 0.1
+FULL_GAIN = 4.0
+SAMPLE_LEAD_NS = 0.1            # read before the sampling edge, away from its charge kick
+CLOCKED_STEP_NS = 2             # largest time step of the clocked run
+REFERENCE_STEP_NS = 5           # and of the reference run
+
+CASCODES = ("xmncasa", "xmncasb", "xmpcasa", "xmpcasb")
+CORE = "xdut.xota.xcore"
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Period:
+    vin: float                  # stage-1 input amplified in this period, differential
+    d1: int
+    d2: int
+    early1: int = NORMAL
+    early2: int = NORMAL
+    clocked: bool = False
+
+    @property
+    def ticks(self):
+        return self.early1 + self.early2 + 4
+
+
+# Clocked periods: full-scale stage-1 steps in periods 2 and 3, a 0.6 V stage-2 step in
+# period 4. The reference periods hold stage 1 at the four gain points of stage 1, then
+# stage 2 at the four gain points of stage 2, whose inputs come from stage 1.
+CLOCKED = (
+    Period(0.0, 0, 0, clocked=True),
+    Period(-0.2, 3, -3, clocked=True),
+    Period(0.2, -3, 3, clocked=True),
+    Period(-0.2, 3, -3, clocked=True),
+    Period(-0.35, 3, 3, clocked=True),
+)
+REFERENCE = (
+    Period(0.3, -3, 0, early1=HOLD),
+    Period(-0.3, 3, 0, early1=HOLD),
+    Period(0.2, -3, 3, early1=HOLD),
+    Period(-0.2, 3, -3, early1=HOLD),
+    Period(0.375, -3, -3, early2=HOLD),
+    Period(-0.375, 3, 3, early2=HOLD),
+    Period(0.35, -3, -3, early2=HOLD),
+    Period(-0.35, 3, 3, early2=HOLD),
+)
+START = Period(0.0, 0, 0)        # period 0 of the reference run, only its phase b runs
+STAGE1_SAMPLES = (2, 3)
+STAGE2_SAMPLES = (4,)
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+def starts(periods):
+    """Start tick of each period and the tick after the last."""
+    ticks, now = [], 0
+    for period in periods:
+        ticks.append(now)
+        now += period.ticks
+    return ticks, now
+
+
+def edges(period, start):
+    """Ticks of the phase edges of one period."""
+    a_rise = start
+    a_early_fall = start + period.early1
+    a_fall = a_early_fall + 1
+    b_rise = a_fall + 1
+    b_early_fall = b_rise + period.early2
+    b_fall = b_early_fall + 1
+    return {"a_rise": a_rise, "a_early_fall": a_early_fall, "a_fall": a_fall,
+            "b_rise": b_rise, "b_early_fall": b_early_fall, "b_fall": b_fall}
+
+
+def ns(tick):
+    return START_NS + tick * TICK_NS
+
+
+def check_sequence(clocked, reference):
+    if not clocked or not reference:
+        raise BenchError("the sequence needs clocked and reference periods")
+    for period in clocked:
+        if period.early1 != NORMAL or period.early2 != NORMAL:
+            raise BenchError("a clocked period must have the logic's phase lengths")
+    for period in clocked + reference:
+        if not -3 <= period.d1 <= 3 or not -3 <= period.d2 <= 3:
+            raise BenchError(f"DAC code out of -3 to 3 in {period}")
+        if abs(period.vin) > 0.4:
+            raise BenchError(f"stage-1 input past 0.4 V in {period}")
+    for index in STAGE1_SAMPLES:
+        stage1_reference(clocked[index], reference)
+    for index in STAGE2_SAMPLES:
+        stage2_reference(clocked[index], reference)
+
+
+def stage1_reference(period, reference):
+    for index, candidate in enumerate(reference):
+        if candidate.early1 == HOLD and (candidate.vin, candidate.d1) == (period.vin, period.d1):
+            return index
+    raise BenchError(f"no stage-1 reference holds {period.vin} V with D = {period.d1}")
+
+
+def stage2_reference(period, reference):
+    for index, candidate in enumerate(reference):
+        if candidate.early2 == HOLD and (candidate.vin, candidate.d1, candidate.d2) == \
+                (period.vin, period.d1, period.d2):
+            return index
+    raise BenchError(f"no stage-2 reference holds {period.vin} V with D = {period.d1}, {period.d2}")
+
+
+# ------------------------------------------------------------------------------
+# Deck block
+# ------------------------------------------------------------------------------
+
+def pwl(points):
+    """PWL text from (ns, level) steps: each level holds until the next step's ramp."""
+    text = []
+    for time, level in points:
+        text.append(f"{time:.3f}n {level:g}")
+    return " ".join(text)
+
+
+def steps(changes, edge):
+    """Points of a staircase from (ns, level) changes; the first is the level at 0."""
+    points = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        points.append((time, points[-1][1]))
+        points.append((time + edge, level))
+    return points
+
+
+def inputs(periods, run):
+    """Stage-1 input and DAC code sources of one run."""
+    first, _ = starts(periods)
+    lines = []
+
+    # input of stage 1, sampled in phase b of the period before
+    vin = [(0.0, periods[1].vin)]
+    for index in range(1, len(periods) - 1):
+        gap = edges(periods[index], first[index])["a_fall"] + 0.5
+        vin.append((ns(gap), periods[index + 1].vin))
+    lines.append(f"vvin_{run}   vin_{run}  0      pwl({pwl(steps(vin, INPUT_EDGE_NS))})")
+
+    # DAC codes, changed in the gap before each amplify phase
+    for stage in (1, 2):
+        for code, select in (("p", 1), ("z", 0), ("m", -1)):
+            changes = []
+            for period, start in zip(periods, first):
+                d = period.d1 if stage == 1 else period.d2
+                level = 1 if (d > 0 and select == 1) or (d < 0 and select == -1) or \
+                    (d == 0 and select == 0) else 0
+                tick = edges(period, start)
+                moment = tick["a_rise"] - 0.5 if stage == 1 else tick["b_rise"] - 0.5
+                changes.append((ns(moment), level))
+            changes = [(0.0, changes[0][1])] + changes[1:]
+            lines.append(f"v{code}{stage}_{run}    {code}{stage}_{run}  0      "
+                         f"pwl({pwl(steps(changes, INPUT_EDGE_NS))})")
+    return lines
+
+
+def sequence(clocked=CLOCKED, reference=REFERENCE):
+    check_sequence(clocked, reference)
+    lines = [BEGIN, f"* generated by `{GENERATOR} benches/settle.sp`; do not edit"]
+    references = (START,) + reference
+    first, _ = starts(references)
+
+    # logic from the switch-in on, in the clocked run
+    sel = [(0.0, 0), (ns(SWITCH_IN_TICK), 1)]
+    lines.append(f"vsel     sel_pwl 0      pwl({pwl(steps(sel, EDGE_NS))})")
+
+    # ideal phases: both top plates reset, stage 1 sampling and stage 2 in its own mode,
+    # then phase b of the first period and the reference periods
+    names = ("phia_e", "phia", "phib_e", "phib", "mode1")
+    ideal = {name: [(0.0, level)] for name, level in zip(names, (1, 0, 1, 1, 0))}
+    ideal["phia_e"].append((ns(SWITCH_IN_TICK), 0))
+    tick = edges(START, 0)
+    ideal["phib_e"].append((ns(tick["b_early_fall"]), 0))
+    ideal["phib"].append((ns(tick["b_fall"]), 0))
+    ideal["mode1"].append((ns(tick["b_fall"]), 1))
+    for period, start in zip(reference, first[1:]):
+        tick = edges(period, start)
+        ideal["phia_e"] += [(ns(tick["a_rise"]), 1), (ns(tick["a_early_fall"]), 0)]
+        ideal["phia"] += [(ns(tick["a_rise"]), 1), (ns(tick["a_fall"]), 0)]
+        ideal["mode1"] += [(ns(tick["a_fall"]), 0), (ns(tick["b_fall"]), 1)]
+        ideal["phib_e"] += [(ns(tick["b_rise"]), 1), (ns(tick["b_early_fall"]), 0)]
+        ideal["phib"] += [(ns(tick["b_rise"]), 1), (ns(tick["b_fall"]), 0)]
+    for name in names:
+        lines.append(f"vi_{name:<7s}i_{name:<7s}0      pwl({pwl(steps(ideal[name], EDGE_NS))})")
+
+    # inputs of each run
+    lines += inputs(clocked, "c")
+    lines += inputs(references, "r")
+
+    # op clamp and stand-in until the switch-in
+    keep = [(0.0, 1), (ns(SWITCH_IN_TICK), 0)]
+    lines.append(f"vkeep    keep    0      pwl({pwl(steps(keep, EDGE_NS))})")
+
+    # clock for the clocked periods only
+    stop = ns(starts(clocked)[1] + 1)
+    lines.append(f"vrun     run     0      pwl(0 1 {stop:.3f}n 1 {stop + EDGE_NS:.3f}n 0)")
+    lines.append(END)
+    return "\n".join(lines)
+
+
+def measures(clocked=CLOCKED, reference=REFERENCE):
+    check_sequence(clocked, reference)
+    first, end = starts(clocked)
+    references = (START,) + reference
+    first_reference, end_reference = starts(references)
+    lines = [CONTROL_BEGIN, f"* generated by `{GENERATOR} benches/settle.sp`; do not edit"]
+    lines.append("save diff phia_e phib_e half vcmfb outp outn vrefp vrefn " + " ".join(saved_vectors()))
+
+    def sample(name, edge, td_tick):
+        lines.append(f"meas tran t_{name} when v(phi{edge}_e)=v(half) fall=1 td={ns(td_tick):.3f}n")
+        lines.append(f"let s_{name} = t_{name} - {SAMPLE_LEAD_NS}e-9")
+        lines.append(f"meas tran v_{name} find v(diff) at=$&s_{name}")
+
+    # clocked run, and the cascode currents of its steps
+    lines.append(f"tran 0.1n {ns(end + 1):.3f}n 0 {CLOCKED_STEP_NS}n")
+    for index in STAGE1_SAMPLES:
+        start = first[index]
+        sample(f"c{index}", "a", start)
+        ref = stage1_reference(clocked[index], reference)
+        lines.append(f"echo \"clk1 p{index} r{ref + 1} $&v_c{index}\" >> settle.txt")
+        cascode_lines(lines, f"p{index}", ns(start), f"$&s_c{index}")
+    for index in STAGE2_SAMPLES:
+        start = first[index]
+        sample(f"h{index}", "a", start)
+        sample(f"c{index}", "b", start + NORMAL + 2)
+        ref = stage2_reference(clocked[index], reference)
+        lines.append(f"echo \"clk2 p{index} r{ref + 1} $&v_h{index} $&v_c{index}\" >> settle.txt")
+        cascode_lines(lines, f"p{index}", ns(start + NORMAL + 2), f"$&s_c{index}")
+
+    # reference run: the same sample with the ideal phases only
+    lines.append("alter vclocked dc = 0")
+    lines.append(f"tran 0.1n {ns(end_reference + 1):.3f}n 0 {REFERENCE_STEP_NS}n")
+    for offset, period in enumerate(reference):
+        start = first_reference[offset + 1]
+        tick = edges(period, start)
+        name = f"r{offset + 1}"
+        sample(f"{name}a", "a", start)
+        sample(f"{name}b", "b", tick["b_rise"])
+        if period.early1 == HOLD:
+            lines.append(f"echo \"ref1 {name} {period.vin:g} {period.d1} $&v_{name}a\" >> settle.txt")
+        if period.early2 == HOLD:
+            lines.append(f"echo \"ref2 {name} $&v_{name}a {period.d2} $&v_{name}b\" >> settle.txt")
+    lines.append(CONTROL_END)
+    return "\n".join(lines)
+
+
+def cascode_lines(lines, step, start_ns, end):
+    for device in CASCODES:
+        kind = "nmos" if device.startswith("xmn") else "pmos"
+        vector = f"@n.{CORE}.{device}.nsg13_lv_{kind}[ids]"
+        label = f"{step}_{device}"
+        lines.append(f"meas tran imin_{label} min {vector} from={start_ns:.3f}n to={end}")
+        lines.append(f"meas tran iq_{label} find {vector} at={end}")
+        lines.append(f"echo \"cascode {step} {device} $&imin_{label} $&iq_{label}\" >> settle.txt")
+
+
+def saved_vectors():
+    names = []
+    for device in CASCODES:
+        kind = "nmos" if device.startswith("xmn") else "pmos"
+        names.append(f"@n.{CORE}.{device}.nsg13_lv_{kind}[ids]")
+    return names
+
+
+def update(deck):
+    path = Path(deck)
+    text = path.read_text()
+    for begin, end, block in ((BEGIN, END, sequence()), (CONTROL_BEGIN, CONTROL_END, measures())):
+        if text.count(begin) != 1 or text.count(end) != 1:
+            raise BenchError(f"{deck} must hold one '{begin}' and one '{end}' line")
+        head, rest = text.split(begin, 1)
+        _, tail = rest.split(end, 1)
+        text = head + block + tail
+    path.write_text(text)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"not a number in settle.txt: {line!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"not a finite number in settle.txt: {line!r}")
+    return value
+
+
+def read(text):
+    data = {"ref1": {}, "ref2": {}, "clk1": [], "clk2": [], "cascode": [], "vref": None}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        kind = fields[0]
+        if kind == "ref1" and len(fields) == 5:
+            data["ref1"][fields[1]] = (number(fields[2], line), int(number(fields[3], line)),
+                                       number(fields[4], line))
+        elif kind == "ref2" and len(fields) == 5:
+            data["ref2"][fields[1]] = (number(fields[2], line), int(number(fields[3], line)),
+                                       number(fields[4], line))
+        elif kind == "clk1" and len(fields) == 4:
+            data["clk1"].append((fields[1], fields[2], number(fields[3], line)))
+        elif kind == "clk2" and len(fields) == 5:
+            data["clk2"].append((fields[1], fields[2], number(fields[3], line), number(fields[4], line)))
+        elif kind == "cascode" and len(fields) == 5:
+            data["cascode"].append((fields[1], fields[2], number(fields[3], line), number(fields[4], line)))
+        elif kind == "vref" and len(fields) == 2:
+            data["vref"] = number(fields[1], line)
+        else:
+            raise BenchError(f"unread line in settle.txt: {line!r}")
+    for kind in ("ref1", "ref2", "clk1", "clk2", "cascode"):
+        if not data[kind]:
+            raise BenchError(f"settle.txt has no {kind} line")
+    if data["vref"] is None or data["vref"] <= 0:
+        raise BenchError("settle.txt has no positive vref line")
+    return data
+
+
+def figures(data):
+    vref = data["vref"]
+    scale = 100.0 / (2 * vref)
+
+    errors1 = []
+    for _, ref, out in data["clk1"]:
+        if ref not in data["ref1"]:
+            raise BenchError(f"stage-1 sample names the missing reference {ref}")
+        errors1.append(abs(out - data["ref1"][ref][2]) * scale)
+    errors2 = []
+    for _, ref, held, out in data["clk2"]:
+        if ref not in data["ref2"]:
+            raise BenchError(f"stage-2 sample names the missing reference {ref}")
+        ref_held, _, ref_out = data["ref2"][ref]
+        errors2.append(abs(out - ref_out - FULL_GAIN * (held - ref_held)) * scale)
+
+    gain1 = [abs(out - FULL_GAIN * vin - d * vref) * scale for vin, d, out in data["ref1"].values()]
+    gain2 = [abs(out - FULL_GAIN * held - d * vref) * scale for held, d, out in data["ref2"].values()]
+
+    shares = []
+    for step, device, least, quiescent in data["cascode"]:
+        if quiescent <= 0:
+            raise BenchError(f"cascode {device} carries no current at the end of step {step}")
+        shares.append(least / quiescent)
+
+    return {"err1_pct": max(errors1), "err2_pct": max(errors2),
+            "gainerr1_pct": max(gain1), "gainerr2_pct": max(gain2),
+            "cascode_share": min(shares)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sequence and figures of the settle bench")
+    parser.add_argument("--update", metavar="DECK", help="rewrite the generated blocks of a deck")
+    parser.add_argument("--file", metavar="SETTLE", help="read this settle.txt")
+    args = parser.parse_args(argv)
+    try:
+        if args.update:
+            update(args.update)
+            return 0
+        if args.file:
+            path = Path(args.file)
+        else:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise BenchError("SIGNOFF_DIR is not set, so the bench's folder is unknown")
+            path = Path(folder) / "settle.txt"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        for name, value in figures(read(path.read_text())).items():
+            print(f"{name} = {value:.6g}")
+    except BenchError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
