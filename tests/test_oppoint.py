@@ -27,6 +27,12 @@ LOAD_X  = "xdut.xcore.xmloadxa"
 SINK_A  = "xdut.xcore.xmsinka"
 SINK_B  = "xdut.xcore.xmsinkb"
 INPUT_1 = "xdut.xcore.xmp1a"
+KICK_N  = "xdut.xcore.xmkickn"
+KICK_P  = "xdut.xcore.xmkickp"
+
+# figures of the fixture
+TT_MARGIN   = 79.12
+TT_MARGIN_X = 29.398
 
 
 @pytest.fixture(scope="module")
@@ -35,8 +41,8 @@ def lines():
 
 
 @pytest.fixture(scope="module")
-def diode_names():
-    return oppoint.diodes()
+def unheld_names():
+    return oppoint.unheld()
 
 
 # ------------------------------------------------------------------------------
@@ -102,34 +108,34 @@ def write(folder, lines):
     return path
 
 
-def evaluate(folder, lines, diode_names):
+def evaluate(folder, lines, unheld_names):
     points, boosters = oppoint.read(write(folder, lines))
-    return oppoint.figures(points, boosters, diode_names)
+    return oppoint.figures(points, boosters, unheld_names)
 
 
 # ------------------------------------------------------------------------------
 # Real run at tt
 # ------------------------------------------------------------------------------
 
-def test_tt_figures(diode_names):
+def test_tt_figures(unheld_names):
     points, boosters = oppoint.read(TT)
     assert sorted(points) == sorted((mode, target) for mode in (1, 2) for target in oppoint.TARGETS)
-    assert boosters[1] == (54.219, 54.219, 53.5917, 53.5917)
+    assert boosters[1] == (54.2189, 54.2189, 53.5917, 53.5917)
 
-    result = oppoint.figures(points, boosters, diode_names)
-    assert result["margin_mv"] == pytest.approx(79.242, abs=1e-6)
+    result = oppoint.figures(points, boosters, unheld_names)
+    assert result["margin_mv"] == pytest.approx(TT_MARGIN, abs=1e-6)
     assert result["margin_device"] == f"mode 1 {LOAD_X}"
-    assert result["margin_x_mv"] == pytest.approx(29.298, abs=1e-6)
+    assert result["margin_x_mv"] == pytest.approx(TT_MARGIN_X, abs=1e-6)
     assert result["margin_x_device"] == "mode 1 +0.4 xdut.xcore.xmncasa"
     assert result["clamp_share"] == pytest.approx(0.00197, abs=5e-6)
     assert result["clamp_booster"] == "mode 1 xdut.xbpp"
 
 
-def test_table_rows(diode_names):
+def test_table_rows(unheld_names):
     points, _ = oppoint.read(TT)
-    rows = {row[0]: row for row in oppoint.table(points, diode_names, 1)}
+    rows = {row[0]: row for row in oppoint.table(points, unheld_names, 1)}
     assert len(rows) == len(oppoint.devices())
-    assert rows[LOAD_X][1] == pytest.approx(79.242, abs=1e-6)
+    assert rows[LOAD_X][1] == pytest.approx(TT_MARGIN, abs=1e-6)
     assert rows[LOAD_X][4] is True
     assert rows["xdut.xcore.xmsw1"][4] is False
 
@@ -139,26 +145,26 @@ def test_table_rows(diode_names):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("margin_mv, failing", [(49.9, True), (50.1, False)])
-def test_margin_at_limit(tmp_path, lines, diode_names, margin_mv, failing):
-    result = evaluate(tmp_path, with_margin(lines, 2, 0.0, SINK_A, margin_mv), diode_names)
+def test_margin_at_limit(tmp_path, lines, unheld_names, margin_mv, failing):
+    result = evaluate(tmp_path, with_margin(lines, 2, 0.0, SINK_A, margin_mv), unheld_names)
     assert result["margin_mv"] == pytest.approx(margin_mv, abs=1e-6)
     assert result["margin_device"] == f"mode 2 {SINK_A}"
     assert (result["margin_mv"] < SATURATION_MV) is failing
 
 
 @pytest.mark.parametrize("share, failing", [(0.1001, True), (0.0999, False)])
-def test_clamp_share_at_limit(tmp_path, lines, diode_names, share, failing):
-    result = evaluate(tmp_path, with_share(lines, 2, "xdut.xbnp", share), diode_names)
+def test_clamp_share_at_limit(tmp_path, lines, unheld_names, share, failing):
+    result = evaluate(tmp_path, with_share(lines, 2, "xdut.xbnp", share), unheld_names)
     assert result["clamp_share"] == pytest.approx(share, rel=1e-9)
     assert result["clamp_booster"] == "mode 2 xdut.xbnp"
     assert (result["clamp_share"] > CLAMP_SHARE) is failing
 
 
-def test_extreme_margin_kept_apart(tmp_path, lines, diode_names):
-    result = evaluate(tmp_path, with_margin(lines, 2, -0.4, SINK_B, 10.0), diode_names)
+def test_extreme_margin_kept_apart(tmp_path, lines, unheld_names):
+    result = evaluate(tmp_path, with_margin(lines, 2, -0.4, SINK_B, 10.0), unheld_names)
     assert result["margin_x_mv"] == pytest.approx(10.0, abs=1e-6)
     assert result["margin_x_device"] == f"mode 2 -0.4 {SINK_B}"
-    assert result["margin_mv"] == pytest.approx(79.242, abs=1e-6)
+    assert result["margin_mv"] == pytest.approx(TT_MARGIN, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -174,19 +180,19 @@ def test_least_both_orders():
 
 
 @pytest.mark.parametrize("margin_a, margin_b, device", [(60.0, 70.0, SINK_A), (70.0, 60.0, SINK_B)])
-def test_least_margin_both_orders(tmp_path, lines, diode_names, margin_a, margin_b, device):
+def test_least_margin_both_orders(tmp_path, lines, unheld_names, margin_a, margin_b, device):
     edited = with_margin(lines, 1, 0.0, SINK_A, margin_a)
     edited = with_margin(edited, 1, 0.0, SINK_B, margin_b)
-    result = evaluate(tmp_path, edited, diode_names)
+    result = evaluate(tmp_path, edited, unheld_names)
     assert result["margin_mv"] == pytest.approx(60.0, abs=1e-6)
     assert result["margin_device"] == f"mode 1 {device}"
 
 
 @pytest.mark.parametrize("share_nn, share_np, booster", [(0.05, 0.03, "xdut.xbnn"), (0.03, 0.05, "xdut.xbnp")])
-def test_clamp_share_both_orders(tmp_path, lines, diode_names, share_nn, share_np, booster):
+def test_clamp_share_both_orders(tmp_path, lines, unheld_names, share_nn, share_np, booster):
     edited = with_share(lines, 1, "xdut.xbnn", share_nn)
     edited = with_share(edited, 1, "xdut.xbnp", share_np)
-    result = evaluate(tmp_path, edited, diode_names)
+    result = evaluate(tmp_path, edited, unheld_names)
     assert result["clamp_share"] == pytest.approx(0.05, rel=1e-9)
     assert result["clamp_booster"] == f"mode 1 {booster}"
 
@@ -204,17 +210,106 @@ def test_clamp_share_both_orders(tmp_path, lines, diode_names, share_nn, share_n
     (2, INPUT_1),
     (2, "xdut.xcore.xmloadxb"),
 ], ids=["switch", "diode", "clamp", "cmfb", "pair 2 in mode 1", "pair 1 in mode 2", "load in mode 2"])
-def test_unheld_device_ignored(tmp_path, lines, diode_names, mode, name):
+def test_unheld_device_ignored(tmp_path, lines, unheld_names, mode, name):
     edited = lines
     for target in oppoint.TARGETS:
         edited = with_margin(edited, mode, target, name, 1.0)
-    result = evaluate(tmp_path, edited, diode_names)
-    assert result["margin_mv"] == pytest.approx(79.242, abs=1e-6)
-    assert result["margin_x_mv"] == pytest.approx(29.298, abs=1e-6)
+    result = evaluate(tmp_path, edited, unheld_names)
+    assert result["margin_mv"] == pytest.approx(TT_MARGIN, abs=1e-6)
+    assert result["margin_x_mv"] == pytest.approx(TT_MARGIN_X, abs=1e-6)
 
 
-def test_idle_device_held_in_its_mode(tmp_path, lines, diode_names):
-    result = evaluate(tmp_path, with_margin(lines, 1, 0.0, INPUT_1, 1.0), diode_names)
+# ------------------------------------------------------------------------------
+# MOS capacitors: drain and source on one net
+# ------------------------------------------------------------------------------
+
+def test_capacitors_of_the_netlist():
+    assert oppoint.capacitors() == {KICK_N, KICK_P}
+    assert oppoint.unheld() == oppoint.diodes() | {KICK_N, KICK_P}
+
+
+@pytest.mark.parametrize("mode", [1, 2])
+def test_capacitor_row_skipped(tmp_path, lines, unheld_names, mode):
+    assert field(lines, mode, 0.0, KICK_N, 0) == 0.0
+    edited = lines
+    for target in oppoint.TARGETS:
+        edited = with_margin(edited, mode, target, KICK_N, -500.0)
+        edited = with_margin(edited, mode, target, KICK_P, -500.0)
+    result = evaluate(tmp_path, edited, unheld_names)
+    assert result["margin_mv"] == pytest.approx(TT_MARGIN, abs=1e-6)
+    assert result["margin_x_mv"] == pytest.approx(TT_MARGIN_X, abs=1e-6)
+    rows = {row[0]: row for row in oppoint.table(oppoint.read(write(tmp_path, edited))[0], unheld_names, mode)}
+    assert rows[KICK_N][4] is False and rows[KICK_P][4] is False
+
+
+def test_normal_row_judged_beside_a_capacitor(tmp_path, lines, unheld_names):
+    edited = with_margin(lines, 1, 0.0, KICK_P, -500.0)
+    edited = with_margin(edited, 1, 0.0, SINK_A, 49.9)
+    result = evaluate(tmp_path, edited, unheld_names)
+    assert result["margin_mv"] == pytest.approx(49.9, abs=1e-6)
+    assert result["margin_device"] == f"mode 1 {SINK_A}"
+
+
+@pytest.mark.parametrize("word, message", [("abc", "unreadable value 'abc'"), ("nan", "not finite")])
+def test_garbled_capacitor_row_fails(tmp_path, lines, word, message):
+    edited = edit(lines, 1, 0.0, KICK_N, "vds", word)
+    with pytest.raises(BenchError, match=message):
+        oppoint.read(write(tmp_path, edited))
+
+
+def test_missing_capacitor_row_fails(tmp_path, lines):
+    edited = [line for line in lines if not line.startswith(f"device {KICK_P} ")]
+    with pytest.raises(BenchError, match=rf"missing \['{KICK_P}'\]"):
+        oppoint.read(write(tmp_path, edited))
+
+
+NETLIST = """\
+.subckt pair a b vdd vss
+XMheld   a     b   vss vss sg13_lv_nmos w=1u l=1u ng=1
+XMkickn  a     b   b   vss sg13_lv_nmos w=1u l=1u ng=1
+XMshort  a     b   a   vss sg13_lv_nmos w=1u l=1u ng=1
+XMground 0     b   0   vss sg13_lv_nmos w=1u l=1u ng=1
+.ends pair
+.subckt ota in out vdd vss
+XMtied   out   in  out vss sg13_lv_pmos w=1u l=1u ng=1
++ m=1
+XMsrc    out   in  vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMlocal  nd    in  0   vss sg13_lv_nmos w=1u l=1u ng=1
+Xone     mid   in  vdd vss pair
+Xjoined  out   in  vdd out pair
+.ends ota
+"""
+
+
+def test_capacitor_found_by_its_nets_not_its_name(tmp_path):
+    path = tmp_path / "ota.spice"
+    path.write_text(NETLIST)
+    found = oppoint.capacitors(path)
+    assert found == {"xdut.xmtied", "xdut.xone.xmshort", "xdut.xone.xmground", "xdut.xjoined.xmheld",
+                     "xdut.xjoined.xmshort", "xdut.xjoined.xmground"}
+    assert "xdut.xone.xmkickn" not in found
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace(".subckt ota", ".subckt other"), "no subcircuit ota"),
+    (NETLIST.replace("vss pair\nXjoined", "vss pairs\nXjoined"), "unknown subcircuit"),
+    (NETLIST.replace("XMsrc    out   in  vdd vdd", "XMsrc    out   in  vdd"), "3 terminals, not 4"),
+    (NETLIST.replace("Xone     mid   in  vdd vss", "Xone     mid   in  vss"), "connects 3 nets to the 4 ports"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "ota.spice"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        oppoint.capacitors(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="netlist not readable"):
+        oppoint.unheld(tmp_path / "none.spice")
+
+
+def test_idle_device_held_in_its_mode(tmp_path, lines, unheld_names):
+    result = evaluate(tmp_path, with_margin(lines, 1, 0.0, INPUT_1, 1.0), unheld_names)
     assert result["margin_mv"] == pytest.approx(1.0, abs=1e-6)
     assert result["margin_device"] == f"mode 1 {INPUT_1}"
 
@@ -251,7 +346,7 @@ def test_garbled_booster_gain(tmp_path, lines):
 
 
 @pytest.mark.parametrize("extra", [
-    "margin_mv = 79.24",
+    "margin_mv = 79.12",
     "* comment",
     "device xdut.xcore.xmsinka 0.2 0.1 0.001",
     "point 1 0.2 0.2 0.1",
@@ -331,8 +426,8 @@ def test_main_tt(tmp_path, lines, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert oppoint.main([]) == 0
     output = capsys.readouterr().out.splitlines()
-    assert "margin_mv = 79.24" in output
-    assert "margin_x_mv = 29.30" in output
+    assert "margin_mv = 79.12" in output
+    assert "margin_x_mv = 29.40" in output
     assert "clamp_share = 0.00197" in output
     assert not any(line.startswith("error") for line in output)
 

@@ -126,6 +126,54 @@ def test_cmfb_length_and_trim_reach_the_devices():
     assert trimmed.units["loadx"] == base.units["loadx"] + 2
 
 
+# ------------------------------------------------------------------------------
+# Kick-cancelling capacitors of the core
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key", ["kick_n", "kick_p"])
+def test_missing_kick_key_fails(tmp_path, key):
+    text = "\n".join(line for line in ota.DESIGN.read_text().splitlines() if not line.startswith(key))
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=f"lacks {key}"):
+        ota.read_design(path)
+
+
+@pytest.mark.parametrize("key", ["kick_n", "kick_p"])
+@pytest.mark.parametrize("value", ['"70u"', "[5.0, 1.0]", "[5.0, 1.0, 14.5]", "[5.0, 0.0, 14]", '[5.0, "1", 14]',
+                                   "[5.0, 1.0, 0]"])
+def test_garbled_kick_value_fails(key, value):
+    import tomllib
+    design = ota.read_design()
+    design["core"][key] = tomllib.loads(f"value = {value}")["value"]
+    with pytest.raises(SizingError, match=rf"core\.{key} must be \[finger um, length um, fingers\]"):
+        ota.build(design, 2, 8.0, 28, 14, fingers_p=2)
+
+
+def test_writer_emits_the_kick_capacitors(tmp_path):
+    design = ota.read_design()
+    design["core"]["kick_n"] = [5.0, 1.0, 14]
+    design["core"]["kick_p"] = [8.0, 0.5, 13]
+    sizes = ota.build(design, 2, 8.0, 28, 14, fingers_p=2)
+    assert sizes.devices["core_kick_n"] == ota.Device("n", 5.0, 1.0, 14)
+    assert sizes.devices["core_kick_p"] == ota.Device("p", 8.0, 0.5, 13)
+    path = tmp_path / "sizes.spice"
+    ota.write_sizes(sizes, path, "test")
+    lines = path.read_text().splitlines()
+    assert ".param w_core_kick_n      =        70u  l_core_kick_n      =       1u  nf_core_kick_n      = 14" in lines
+    assert ".param w_core_kick_p      =       104u  l_core_kick_p      =     0.5u  nf_core_kick_p      = 13" in lines
+
+
+def test_netlist_reads_the_kick_sizes():
+    netlist = (Path(__file__).resolve().parents[1] / "cells" / "ota" / "ota.spice").read_text()
+    design = ota.read_design()
+    for name, key in (("core_kick_n", "kick_n"), ("core_kick_p", "kick_p")):
+        finger, length, fingers = design["core"][key]
+        assert sized(name) == pytest.approx((finger * fingers, length, fingers))
+        for prefix in ("w", "l", "nf"):
+            assert f"{{{prefix}_{name}}}" in netlist
+
+
 def test_garbled_design_fails(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text("[targets\n")

@@ -129,21 +129,85 @@ def diodes(netlist=NETLIST):
     return {name for name, _, diode in devices(netlist) if diode}
 
 
-def held(name, mode, diode_names):
+def subcircuits(netlist):
+    """{name: (ports, instance lines split into words)} of a netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"netlist not readable: {error}") from None
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0].upper().startswith("X"):
+            found[current][1].append(words)
+    return found
+
+
+def capacitors(netlist=NETLIST):
+    """MOS devices of ota whose drain and source are one net, resolved through the hierarchy."""
+    found = subcircuits(netlist)
+    if "ota" not in found:
+        raise BenchError(f"{netlist} holds no subcircuit ota")
+    result = set()
+
+    def walk(name, prefix, nets):
+        for words in found[name][1]:
+            model = next((word for word in words[1:] if word in found or word.startswith("sg13_")
+                          or word == "cap_cmim"), None)
+            if model is None:
+                raise BenchError(f"{netlist}: instance {words[0]} of an unknown subcircuit")
+            nodes = [node if node == "0" else nets.get(node, f"{prefix}.{node}")
+                     for node in words[1:words.index(model, 1)]]
+            path = f"{prefix}.{words[0].lower()}"
+            if model.startswith("sg13_"):
+                if len(nodes) != 4:
+                    raise BenchError(f"{netlist}: {words[0]} has {len(nodes)} terminals, not 4")
+                if nodes[0] == nodes[2]:
+                    result.add(path)
+            elif model in found:
+                ports = found[model][0]
+                if len(ports) != len(nodes):
+                    raise BenchError(f"{netlist}: {words[0]} connects {len(nodes)} nets to the "
+                                     f"{len(ports)} ports of {model}")
+                walk(model, path, dict(zip(ports, nodes)))
+
+    walk("ota", "xdut", {port: port for port in found["ota"][0]})
+    return result
+
+
+def unheld(netlist=NETLIST):
+    """Devices that by their connection are never held: diodes and capacitors."""
+    return capacitors(netlist) | diodes(netlist)
+
+
+def held(name, mode, unheld_names):
     """Whether a device is held to the saturation margin in a mode."""
     leaf = name.split(".")[-1]
-    if name in diode_names or leaf.startswith(SWITCHED) or leaf.startswith(CLAMPS):
+    if name in unheld_names or leaf.startswith(SWITCHED) or leaf.startswith(CLAMPS):
         return False
     if name.startswith(UNHELD_BLOCKS):
         return False
     return not name.startswith(IDLE[mode])
 
 
-def margins(point, mode, diode_names):
+def margins(point, mode, unheld_names):
     """VDS - VDSAT in mV of every held device of one point."""
     found = {}
     for name, (vds, vdss, _, _) in point["devices"].items():
-        if held(name, mode, diode_names):
+        if held(name, mode, unheld_names):
             found[name] = (abs(vds) - abs(vdss)) * 1e3
     if not found:
         raise BenchError(f"no device is held to saturation in mode {mode}")
@@ -174,14 +238,14 @@ def clamp_shares(point, gains_db):
     return shares
 
 
-def figures(points, boosters, diode_names):
+def figures(points, boosters, unheld_names):
     """margin_mv, margin_device, clamp_share, and the least margin at the extremes."""
     balanced, extreme, shares = {}, {}, {}
     for mode in (1, 2):
-        for name, value in margins(points[(mode, 0.0)], mode, diode_names).items():
+        for name, value in margins(points[(mode, 0.0)], mode, unheld_names).items():
             balanced[f"mode {mode} {name}"] = value
         for target in TARGETS[1:]:
-            for name, value in margins(points[(mode, target)], mode, diode_names).items():
+            for name, value in margins(points[(mode, target)], mode, unheld_names).items():
                 extreme[f"mode {mode} {target:+g} {name}"] = value
         for name, value in clamp_shares(points[(mode, 0.0)], boosters[mode]).items():
             shares[f"mode {mode} {name}"] = value
@@ -192,7 +256,7 @@ def figures(points, boosters, diode_names):
             "clamp_share": share, "clamp_booster": booster}
 
 
-def table(points, diode_names, mode):
+def table(points, unheld_names, mode):
     """Rows (device, balanced, +0.4, -0.4 margins in mV, held) of one mode."""
     rows = []
     for name in sorted(points[(mode, 0.0)]["devices"]):
@@ -200,7 +264,7 @@ def table(points, diode_names, mode):
         for target in TARGETS:
             vds, vdss, _, _ = points[(mode, target)]["devices"][name]
             values.append((abs(vds) - abs(vdss)) * 1e3)
-        rows.append((name, *values, held(name, mode, diode_names)))
+        rows.append((name, *values, held(name, mode, unheld_names)))
     return rows
 
 
@@ -218,7 +282,7 @@ def main(argv=None):
         if args.update:
             Path(args.update).write_text(update(args.update, args.netlist))
             return 0
-        names = diodes(args.netlist)
+        names = unheld(args.netlist)
         if args.table:
             points, _ = read(args.table, args.netlist)
             for mode in (1, 2):

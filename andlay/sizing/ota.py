@@ -70,7 +70,7 @@ REQUIRED = {
     "units.n2": ("length", "current", "finger"),
     "core": ("tail_units", "extra_units", "cmfb_share", "pair_length", "pair_finger", "pair_density",
              "ncas_length", "ncas_finger", "ncas_density", "pcas_length", "pcas_finger", "pcas_density",
-             "switch_length", "switch_drop_mv", "cmfb_length", "loadx_trim"),
+             "switch_length", "switch_drop_mv", "cmfb_length", "loadx_trim", "kick_n", "kick_p"),
     "booster_n": ("tail_units", "sink_units", "input", "cascode", "mirror", "mirror_cas", "clamp", "compensation"),
     "booster_p": ("tail_units", "source_units", "input", "cascode", "mirror", "mirror_cas", "clamp",
                   "compensation"),
@@ -652,6 +652,10 @@ def build(design, fingers_n, finger_p, tail_units, extra_units, switches=None, f
     for name, kind in (("core_sw_tail", "p"), ("core_sw_tailx", "p"), ("core_sw_sinkx", "n"),
                        ("core_sw_loadx", "p")):
         dev[name] = Device(kind, 2.0, c["switch_length"], switches.get(name, 20))
+
+    # capacitors against the mode switches' kick on vbnx and vbpx
+    dev["core_kick_n"] = Device("n", *triple(c["kick_n"], "core.kick_n"))
+    dev["core_kick_p"] = Device("p", *triple(c["kick_p"], "core.kick_p"))
 
     # boosters and bias, as designed
     bn, bp = design["booster_n"], design["booster_p"]

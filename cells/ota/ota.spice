@@ -146,6 +146,10 @@ XMloadxa   lxa   vbpx  vdd   vdd  sg13_lv_pmos w={w_core_loadx}     l={l_core_lo
 XMloadxb   lxb   vbpx  vdd   vdd  sg13_lv_pmos w={w_core_loadx}     l={l_core_loadx}     ng={nf_core_loadx}
 XMswla     pfn   mode1_b lxa vdd  sg13_lv_pmos w={w_core_sw_loadx}  l={l_core_sw_loadx}  ng={nf_core_sw_loadx}
 XMswlb     pfp   mode1_b lxb vdd  sg13_lv_pmos w={w_core_sw_loadx}  l={l_core_sw_loadx}  ng={nf_core_sw_loadx}
+
+* mos capacitors on the opposite mode line cancel the switches' kick on vbnx and vbpx
+XMkickn    mode1_b vbnx mode1_b vss sg13_lv_nmos w={w_core_kick_n}     l={l_core_kick_n}     ng={nf_core_kick_n}
+XMkickp    mode1 vbpx  mode1   vdd  sg13_lv_pmos w={w_core_kick_p}     l={l_core_kick_p}     ng={nf_core_kick_p}
 .ends ota_core
 
 * ------------------------------------------------------------------------------
