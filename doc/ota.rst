@@ -30,7 +30,8 @@ Subcircuit          Contents
                     follower clamp on its output
 ``ota_core``        both input pairs, the tails and their mode switches, the NMOS
                     sinks and cascodes, the PMOS loads and cascodes, the extra sinks and
-                    loads behind their mode switches
+                    loads behind their mode switches, two MOS capacitors against the
+                    kick of the mode edges on the extra-branch bias lines
 ``ota_cmfb``        two sense capacitors and two refresh sets of the switched-capacitor
                     CMFB (``ota_cmfb_refresh``, ``ota_cmfb_switch``)
 ==================  ==================================================================
@@ -59,6 +60,58 @@ and ``mode2`` is a port with no load inside the block. Every increment of the ex
 is mirrored from ``XMxref``, so halving that device halves the tail, sink and load
 increments together.
 
+1.1 Kick cancellation and mode-line load
+----------------------------------------
+
+At each mode change the gates of the extra branch's switches (``XMswx``, ``XMswsa``,
+``XMswsb``, ``XMswla`` and ``XMswlb``) couple the mode edges into the bias lines vbpx and
+vbnx, which then take tens of ns to recover (section 7, design review case 33). Two MOS
+capacitors in ``ota_core`` have their drain and source on the opposite mode line, so each
+edge couples a charge of the other sign onto the same bias line. They are listed in the
+following table. Their sizes are fixed design choices (``kick_n`` and ``kick_p`` in the
+``[core]`` section of ``cells/ota/design.toml``) taken from the study of case 33, and they
+carry no DC current.
+
+===========  ============  ====  ==========  ====  ====  =======  ===
+Device       Type          Gate  Drain and   Body  W um  Fingers  L
+                                 source                           um
+===========  ============  ====  ==========  ====  ====  =======  ===
+``XMkickn``  sg13_lv_nmos  vbnx  mode1_b     vss   70    14       1
+``XMkickp``  sg13_lv_pmos  vbpx  mode1       vdd   104   13       0.5
+===========  ============  ====  ==========  ====  ====  =======  ===
+
+The control logic drives every gate on the mode lines, and its drivers must be sized for
+the load in the table below. The figures are at ``tt`` with the OTA at its balanced point,
+with the stand-in and the stage-1 load of section 2, and were read with ngspice outside the
+sign-off on the netlist and sizes of commit bdb681f and on a copy without the two devices.
+C is the capacitance of one mode line, from the current of a 1 V AC source on that line
+alone at 1 MHz, in each mode. Q / VDD is the charge drawn from the line in the 50 ns after a
+mode change in which all four lines switch together with 0.1 ns edges, divided by VDD. The
+rows "added" are the difference made by the two devices. The decks were not kept.
+
+================  ==========  ==========  ==============  ==============
+Line              C, mode 1   C, mode 2   Q / VDD, edge   Q / VDD, edge
+                  pF          pF          to mode 2 pF    to mode 1 pF
+================  ==========  ==========  ==============  ==============
+mode1             0.571       0.146       0.185           0.189
+mode1, added      0.488       0.098       0.129           0.132
+mode1_b           0.949       0.311       0.595           0.405
+mode1_b, added    0.497       0.074       0.213           0.197
+mode2             0           0           0               0
+mode2_b           0.099       0.209       0.149           0.158
+================  ==========  ==========  ==============  ==============
+
+Besides the two devices, mode1 drives the gates of ``XMswsa`` and ``XMswsb``, mode1_b those
+of ``XMsw1``, ``XMswx``, ``XMswla`` and ``XMswlb``, and mode2_b that of ``XMsw2``. The devices
+add far less than the 1 pF or so each of the study, because little voltage lies between
+their gates and channels. In stage-1 mode vbnx sits 0.26 V above mode1_b and vbpx 0.39 V
+below mode1, and the operating point of the same runs gives a CGG of 0.41 pF for
+``XMkickn`` and 0.36 pF for ``XMkickp``. In stage-2 mode both are off, at 0.09 pF each. The
+two edges of a line draw different charges because nodes of the OTA still move 50 ns after
+the edge (over 500 ns the rising edge of mode1_b draws 1.51 pC instead of 0.71 pC). The DC
+current of a mode line, which is gate leakage, is at most 1.7 nA (mode1_b in stage-1 mode),
+and the devices add less than 0.1 nA to it.
+
 2. Openloop bench
 =================
 
@@ -81,10 +134,11 @@ every corner.
 The deck writes every device's VDS, VDSAT, current and gm at the balanced point and at both
 extremes to ``oppoint.txt``, and ``python3 -m andlay.bench.oppoint`` (the bench's ``post``
 script) prints the least margin of the devices held to saturation and the largest clamp
-share. A device is held unless it is a switch, a diode, a clamp, a CMFB switch or a device
-idle in the mode (pair 2 in stage-1 mode, pair 1 and the extra branch in stage-2 mode). The
-clamp share is the clamp's gm times the booster's measured gain over the gm of the booster's
-input device, that is the clamp's share of the booster's output conductance.
+share. A device is held unless it is a switch, a diode, a MOS capacitor (drain and source on
+one net of the netlist), a clamp, a CMFB switch or a device idle in the mode (pair 2 in
+stage-1 mode, pair 1 and the extra branch in stage-2 mode). The clamp share is the clamp's gm
+times the booster's measured gain over the gm of the booster's input device, that is the
+clamp's share of the booster's output conductance.
 
 3. Openloop results
 ===================
@@ -318,15 +372,15 @@ sense and refresh capacitors            50, 12.5   75, 18.75
 The change adds 31 fF to each output and 32 uA to each mode. The table below gives the
 start-up figures before the change (commit 3421d74) and after it (the run of section 3).
 
-============  =======  ========  ===========  ===========  ===========  =======
-Corner        Commit   Start-up  Largest CM   CM at phia_e CM at phib_e Supply
-                       ns        error mV     fall mV      fall mV      uA
-============  =======  ========  ===========  ===========  ===========  =======
-ss_cold_lo    3421d74  1610      71.3         -47.2        55.1         726.7
-ff_hot_hi     3421d74  1356      208.6        -150.5       127.3        868.1
-ss_cold_lo    ec38bfb  1071      51.2         15.8         -1.6         733.2
-ff_hot_hi     ec38bfb  854       83.0         -18.2        12.0         878.0
-============  =======  ========  ===========  ===========  ===========  =======
+============  =======  ========  ===========  ============  ============  =======
+Corner        Commit   Start-up  Largest CM   CM at phia_e  CM at phib_e  Supply
+                       ns        error mV     fall mV       fall mV       uA
+============  =======  ========  ===========  ============  ============  =======
+ss_cold_lo    3421d74  1610      71.3         -47.2         55.1          726.7
+ff_hot_hi     3421d74  1356      208.6        -150.5        127.3         868.1
+ss_cold_lo    ec38bfb  1071      51.2         15.8          -1.6          733.2
+ff_hot_hi     ec38bfb  854       83.0         -18.2         12.0          878.0
+============  =======  ========  ===========  ============  ============  =======
 
 The OTA starts at both corners, within the 2000 ns of the own row ``startup_time``. Runs of
 copies of the deck of commit 2960dc3 outside CI with vcmfb, or the outputs and the NMOS
@@ -348,6 +402,30 @@ last period. In the run of section 3 the stand-in holds it at 0.23 and 0.25 mV a
 the switched-capacitor CMFB at 3.0 and 5.8 mV, a gap of 5.6 mV against the 10 mV of the own
 row ``standin_gap``. Before the change the gap was 100.1 mV.
 
+The MOS capacitors of section 1.1 came after these runs. The table below compares
+``signoff sim signoff/ota.toml startup --schematic --corner ss_cold_lo,ff_hot_hi`` on the
+trees of commit 6be31b4, the last without them, and of commit bdb681f, which adds them.
+The runs of 6be31b4 repeat those of ec38bfb above.
+
+============  =======  ========  ===========  ============  ============  =======
+Corner        Commit   Start-up  Largest CM   CM at phia_e  CM at phib_e  Supply
+                       ns        error mV     fall mV       fall mV       uA
+============  =======  ========  ===========  ============  ============  =======
+ss_cold_lo    6be31b4  1071      51.2         15.8          -1.6          733.2
+ss_cold_lo    bdb681f  1070      30.4         15.2          -1.9          717.8
+ff_hot_hi     6be31b4  854       83.0         -18.2         12.0          878.0
+ff_hot_hi     bdb681f  853       22.9         -17.1         11.5          857.1
+============  =======  ========  ===========  ============  ============  =======
+
+The largest common-mode error of the last period falls to 30.4 and 22.9 mV, still above the
+20 mV of ``startup_cm``, and the supply current averaged over that period falls by 15 and
+21 uA. The stand-in bench at ``tt`` (``signoff sim signoff/ota.toml standin --schematic
+--corner tt``) reads a gap of 5.40 mV on the tree of bdb681f (3.50 and 5.64 mV for the
+switched-capacitor CMFB) against 5.59 mV on that of 6be31b4. The openloop bench
+(``--corner tt,ff_hot_lo,ss_hot_lo``) prints the same gains, unity-gain frequencies, swing,
+margins and clamp share on both trees, to every printed digit, and supply currents within
+0.003 uA.
+
 8. Open items
 =============
 
@@ -358,10 +436,12 @@ The items below are open after this release of the netlist, each with its row in
   sizing.
 - ``output_swing`` is missed at the three hot low-supply corners (0.924 V at ``ss_hot_lo``),
   where the output cascodes leave saturation first.
-- The switched-capacitor CMFB lets the output common mode dip by up to 83 mV early in each
-  stage-1 phase (section 7, design review case 32), and stage 1 is predicted to miss its
-  settling row at the hot low-supply corners until the charge-cancelling devices that a
-  study found for the extra-branch bias lines land with the settle bench (case 33).
+- The switched-capacitor CMFB lets the output common mode move by up to 30.4 mV over a
+  period in the start-up bench (section 7, design review case 32), above the 20 mV of the
+  stretch row ``startup_cm``.
+- The charge-cancelling devices of section 1.1 are in the netlist (case 33). No run in this
+  report clocks the modes with a differential swing, so the settle bench must still show
+  that stage 1 meets ``settling_stage1`` at the hot low-supply corners with them.
 - The stand-in gap is held at ``tt`` only and reads 18 to 21 mV at ``ff_hot_lo`` and
   ``ss_cold_hi`` (case 34).
 - The openloop and loop benches use the stage load at ``tt`` at every corner. The sizing
