@@ -26,8 +26,15 @@ ref2 r7 0.2001 -3 -0.399600
 ref2 r8 -0.2001 3 0.399600
 cascode p2 xmncasa 1.0e-4 2.0e-4
 cascode p3 xmncasb 1.5e-4 2.0e-4
+window p2 2.125e-7 2.575e-7
+window p3 3.125e-7 3.575e-7
+window p4 4.625e-7 5.075e-7
 vref 0.4
 """
+
+# a step to -0.4 V that enters the 0.8 mV band 30 ns after the window opens, then stays
+WAVE = [(2.125e-7, 0.4), (2.325e-7, -0.39), (2.425e-7, -0.4016), (2.475e-7, -0.3998),
+        (2.575e-7, -0.4001)]
 
 
 def figures(text=GOOD):
@@ -96,7 +103,7 @@ def test_bad_values_fail(old, new, message):
 # Reading
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind", ["ref1", "ref2", "clk1", "clk2", "cascode"])
+@pytest.mark.parametrize("kind", ["ref1", "ref2", "clk1", "clk2", "cascode", "window"])
 def test_missing_kind_fails(kind):
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(kind + " "))
     with pytest.raises(BenchError, match=f"no {kind} line"):
@@ -134,13 +141,69 @@ def test_main_with_missing_file_fails(tmp_path, monkeypatch, capsys):
     assert "missing" in capsys.readouterr().err
 
 
+def test_main_with_missing_waveform_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "settle.txt").write_text(GOOD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main([]) == 1
+    assert settle.WAVE in capsys.readouterr().err
+
+
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "settle.txt").write_text(GOOD)
+    wave = [(t, v) for t, v in WAVE] + [(3.125e-7, -0.4), (3.575e-7, 0.4001), (4.625e-7, -0.2), (5.075e-7, 0.4003)]
+    (tmp_path / settle.WAVE).write_text("".join(f" {t:.6e}  {v:.6e}\n" for t, v in sorted(wave)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main([]) == 0
     printed = capsys.readouterr().out
-    for name in ("err1_pct", "err2_pct", "gainerr1_pct", "gainerr2_pct", "cascode_share"):
+    for name in ("err1_pct", "err2_pct", "gainerr1_pct", "gainerr2_pct", "cascode_share",
+                 "settle1_ns", "settle2_ns"):
         assert f"{name} = " in printed
+
+
+# ------------------------------------------------------------------------------
+# Settling time
+# ------------------------------------------------------------------------------
+
+def test_settling_time_is_the_last_entry_into_the_band():
+    # leaves the band at 30 ns (overshoot to -0.4016) and enters it for good in the last segment
+    time = settle.settling_time(WAVE, 2.125e-7, 2.575e-7, -0.4, 0.0008)
+    assert time == pytest.approx(30.0 + 5.0 * 0.8 / 1.8)
+
+
+def test_settling_time_just_inside_and_past_the_band():
+    wave = [(0.0, 0.0), (10e-9, 0.3992), (20e-9, 0.3993)]
+    assert settle.settling_time(wave, 0.0, 20e-9, 0.4, 0.0008) == pytest.approx(10.0 * 0.3992 / 0.3992)
+    wave = [(0.0, 0.0), (10e-9, 0.3990), (20e-9, 0.3991)]
+    assert settle.settling_time(wave, 0.0, 20e-9, 0.4, 0.0008) == pytest.approx(20.0)
+
+
+def test_settling_time_of_a_falling_and_a_rising_step_agree():
+    rising = [(0.0, -0.4), (10e-9, 0.4), (20e-9, 0.4)]
+    falling = [(t, -v) for t, v in rising]
+    assert settle.settling_time(rising, 0.0, 20e-9, 0.4, 0.0008) == \
+        pytest.approx(settle.settling_time(falling, 0.0, 20e-9, -0.4, 0.0008))
+
+
+def test_settling_time_needs_points_in_the_window():
+    with pytest.raises(BenchError, match="no points"):
+        settle.settling_time(WAVE, 1e-6, 2e-6, 0.0, 0.0008)
+
+
+def test_worst_settling_time_in_both_orders():
+    data = settle.read(GOOD)
+    wave = WAVE + [(3.125e-7, -0.4), (3.375e-7, 0.4), (3.575e-7, 0.4001)]
+    wave += [(4.625e-7, -0.2), (4.7e-7, 0.4), (5.075e-7, 0.4003)]
+    first = settle.settling(data, sorted(wave))
+    lines = GOOD.splitlines()
+    swapped = "\n".join([lines[1], lines[0]] + lines[2:])
+    assert settle.settling(settle.read(swapped), sorted(wave)) == first
+    assert first["settle1_ns"] == pytest.approx(30.0 + 5.0 * 0.8 / 1.8)
+
+
+@pytest.mark.parametrize("text", ["", "1e-9\n2e-9 0.1\n", "1e-9 abc\n2e-9 0.1\n", "1e-9 0.1\n"])
+def test_garbled_waveform_fails(text):
+    with pytest.raises(BenchError):
+        settle.read_wave(text)
 
 
 # ------------------------------------------------------------------------------

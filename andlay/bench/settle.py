@@ -26,6 +26,8 @@ FULL_GAIN = 4.0
 SAMPLE_LEAD_NS = 0.1            # read before the sampling edge, away from its charge kick
 CLOCKED_STEP_NS = 2             # largest time step of the clocked run
 REFERENCE_STEP_NS = 5           # and of the reference run
+WAVE = "settle_wave.txt"
+BAND = 0.001                    # settling band, a share of the full-scale step
 
 CASCODES = ("xmncasa", "xmncasb", "xmpcasa", "xmpcasb")
 CORE = "xdut.xota.xcore"
@@ -244,11 +246,16 @@ def measures(clocked=CLOCKED, reference=REFERENCE):
 
     # clocked run, and the cascode currents of its steps
     lines.append(f"tran 0.1n {ns(end + 1):.3f}n 0 {CLOCKED_STEP_NS}n")
+    def window(name, edge, td_tick, sample_name):
+        lines.append(f"meas tran w_{name} when v(phi{edge})=v(half) rise=1 td={ns(td_tick):.3f}n")
+        lines.append(f"echo \"window {name} $&w_{name} $&s_{sample_name}\" >> settle.txt")
+
     for index in STAGE1_SAMPLES:
         start = first[index]
         sample(f"c{index}", "a", start)
         ref = stage1_reference(clocked[index], reference)
         lines.append(f"echo \"clk1 p{index} r{ref + 1} $&v_c{index}\" >> settle.txt")
+        window(f"p{index}", "a", start - 0.5, f"c{index}")
         cascode_lines(lines, f"p{index}", ns(start), f"$&s_c{index}")
     for index in STAGE2_SAMPLES:
         start = first[index]
@@ -256,7 +263,10 @@ def measures(clocked=CLOCKED, reference=REFERENCE):
         sample(f"c{index}", "b", start + NORMAL + 2)
         ref = stage2_reference(clocked[index], reference)
         lines.append(f"echo \"clk2 p{index} r{ref + 1} $&v_h{index} $&v_c{index}\" >> settle.txt")
+        window(f"p{index}", "b", start + NORMAL + 1.5, f"c{index}")
         cascode_lines(lines, f"p{index}", ns(start + NORMAL + 2), f"$&s_c{index}")
+
+    lines.append(f"wrdata {WAVE} diff")
 
     # reference run: the same sample with the ideal phases only
     lines.append("alter vclocked dc = 0")
@@ -320,7 +330,7 @@ def number(text, line):
 
 
 def read(text):
-    data = {"ref1": {}, "ref2": {}, "clk1": [], "clk2": [], "cascode": [], "vref": None}
+    data = {"ref1": {}, "ref2": {}, "clk1": [], "clk2": [], "cascode": [], "window": {}, "vref": None}
     for line in text.splitlines():
         fields = line.split()
         if not fields:
@@ -338,11 +348,13 @@ def read(text):
             data["clk2"].append((fields[1], fields[2], number(fields[3], line), number(fields[4], line)))
         elif kind == "cascode" and len(fields) == 5:
             data["cascode"].append((fields[1], fields[2], number(fields[3], line), number(fields[4], line)))
+        elif kind == "window" and len(fields) == 4:
+            data["window"][fields[1]] = (number(fields[2], line), number(fields[3], line))
         elif kind == "vref" and len(fields) == 2:
             data["vref"] = number(fields[1], line)
         else:
             raise BenchError(f"unread line in settle.txt: {line!r}")
-    for kind in ("ref1", "ref2", "clk1", "clk2", "cascode"):
+    for kind in ("ref1", "ref2", "clk1", "clk2", "cascode", "window"):
         if not data[kind]:
             raise BenchError(f"settle.txt has no {kind} line")
     if data["vref"] is None or data["vref"] <= 0:
@@ -380,10 +392,62 @@ def figures(data):
             "cascode_share": min(shares)}
 
 
+def read_wave(text):
+    """Time and differential output of the clocked run, as wrdata writes them."""
+    wave = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise BenchError(f"unread line in {WAVE}: {line!r}")
+        wave.append((number(fields[0], line), number(fields[1], line)))
+    if len(wave) < 2:
+        raise BenchError(f"{WAVE} holds no waveform")
+    return wave
+
+
+def settling_time(wave, start, sample, final, band):
+    """Time from start until the output last enters final +- band, read up to sample, in ns."""
+    points = [(t, v) for t, v in wave if start <= t <= sample]
+    if len(points) < 2:
+        raise BenchError(f"the waveform has no points between {start:.4g} and {sample:.4g} s")
+    entered = start
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if abs(v0 - final) > band and abs(v1 - final) <= band:
+            edge = final + band if v0 > final else final - band
+            entered = t0 + (edge - v0) / (v1 - v0) * (t1 - t0)
+    if abs(points[-1][1] - final) > band:
+        entered = sample
+    return (entered - start) * 1e9
+
+
+def settling(data, wave):
+    """Worst settling time of each stage in the clocked run, in ns."""
+    band = BAND * 2 * data["vref"]
+    times = {1: [], 2: []}
+    for name, ref, out in data["clk1"]:
+        if name not in data["window"]:
+            raise BenchError(f"no window for the stage-1 sample {name}")
+        start, sample = data["window"][name]
+        final = data["ref1"][ref][2] if ref in data["ref1"] else None
+        if final is None:
+            raise BenchError(f"stage-1 sample names the missing reference {ref}")
+        times[1].append(settling_time(wave, start, sample, final, band))
+    for name, ref, held, out in data["clk2"]:
+        if name not in data["window"]:
+            raise BenchError(f"no window for the stage-2 sample {name}")
+        start, sample = data["window"][name]
+        ref_held, _, ref_out = data["ref2"][ref]
+        final = ref_out + FULL_GAIN * (held - ref_held)
+        times[2].append(settling_time(wave, start, sample, final, band))
+    return {"settle1_ns": max(times[1]), "settle2_ns": max(times[2])}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sequence and figures of the settle bench")
     parser.add_argument("--update", metavar="DECK", help="rewrite the generated blocks of a deck")
-    parser.add_argument("--file", metavar="SETTLE", help="read this settle.txt")
+    parser.add_argument("--file", metavar="SETTLE", help="read this settle.txt, beside its waveform")
     args = parser.parse_args(argv)
     try:
         if args.update:
@@ -396,9 +460,14 @@ def main(argv=None):
             if not folder:
                 raise BenchError("SIGNOFF_DIR is not set, so the bench's folder is unknown")
             path = Path(folder) / "settle.txt"
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-        for name, value in figures(read(path.read_text())).items():
+        wave_path = path.parent / WAVE
+        for needed in (path, wave_path):
+            if not needed.is_file():
+                raise BenchError(f"{needed} is missing")
+        data = read(path.read_text())
+        results = figures(data)
+        results.update(settling(data, read_wave(wave_path.read_text())))
+        for name, value in results.items():
             print(f"{name} = {value:.6g}")
     except BenchError as error:
         print(f"settle: {error}", file=sys.stderr)
