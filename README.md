@@ -20,6 +20,10 @@ of the specification (`make sizing-check`), which fails if a sizing target is mi
 `make tables GMID_JOBS=2` builds the tables alone on two ngspice processes. `make sizing`
 searches the sizes again and rewrites cells/ota/sizes.spice and doc/sizing_corners.rst.
 
+`make` also builds the ngspice model of the control logic (rtl/control.v) into build/rtl with
+ngspice's vlnggen, which the settle and modes benches load through d_cosim, and `make test`
+first runs the logic's own Icarus testbench (`make rtl-test`).
+
 `make pictures` writes a PNG view of every built cell into build/pictures.
 
 The tools below must be on the PATH. They are part of the machine image, not of this repository.
@@ -29,6 +33,8 @@ The tools below must be on the PATH. They are part of the machine image, not of 
 | klayout   | drawing, under `klayout -zz -r` with KLAYOUT_PATH at the kit's klayout folder |
 | signoff   | the project's sign-off: DRC, LVS, extraction, benches and planted faults |
 | ngspice, magic | called by signoff |
+| iverilog, vvp | the control logic's testbench |
+| verilator, g++ | the control logic's model, through ngspice's vlnggen |
 
 PDK_ROOT must hold ihp-sg13g2. Only a `signoff run` whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
@@ -57,8 +63,10 @@ signoff/primitives.toml, named from its parameters, such as `diffpair_p_w3_l0p3_
 |------|----------|
 | andlay/ | technology data, PCell access, drawing helpers, primitives, build, structure check |
 | andlay/sizing/ | gm/ID table generator and reader, switch and stage loads, OTA sizing, transistor-level probe |
-| andlay/bench/ | readers of the OTA benches' output (the openloop bench's operating points) |
+| andlay/bench/ | readers of the OTA benches' output and the settle and modes sequence generators |
 | cells/ota/ | OTA netlist, its design choices and loads, and the generated sizes |
+| cells/mdac_pair/ | the stage-1 and stage-2 MDACs around the OTA |
+| rtl/ | the control logic and its Icarus testbench |
 | benches/ | ngspice decks of the characterisation benches and of the OTA |
 | signoff/ | configurations, copies of the locked specification, open items |
 | tests/ | unit tests, grid points (cases/), fault patches (faults/) |
@@ -93,4 +101,7 @@ signoff/ota.toml signs off the cell `ota` against the locked specification
 signoff/ota.limits.toml and the project's own rows. Until the OTA layout exists the rows are
 held to the schematic. `signoff sim signoff/ota.toml openloop --schematic --corner tt` prints
 the openloop bench's figures at one corner. The netlist, the benches and their results at the
-14 corners are described in doc/ota.rst.
+14 corners are described in doc/ota.rst. The MDAC pair (cells/mdac_pair/mdac_pair.spice) runs
+under the control logic in the settle and modes benches (doc/settle_bench.rst,
+doc/modes_bench.rst), and the planted faults of the extra branch and of the phases are
+[[fault]] entries of signoff/ota.toml. The control logic is described in doc/control.rst.
