@@ -54,7 +54,8 @@ the test or run that covers it, and the status says whether that test exists tod
        with ideal phase sources that hold the amplify phase for 500 ns.
      - The phase-swap fault, which must fail ``settling_stage1``. The review puts its error
        at about 50%.
-     - Not yet
+     - Covered now: fault ``phase_swap`` caught, err1_pct 49.6 to 52.1% at every corner in
+       ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda (``doc/settle_bench.rst``, section 6)
    * - 3
      - Stage 1 used about 29 ns of the 45 ns window, so with the extra branch halved it still
        settled in 31 to 42 ns at tt and ss, 85 C. Halving one device width also left the
@@ -64,7 +65,9 @@ the test or run that covers it, and the status says whether that test exists tod
        Stage-1 mode is sized for the least current that settles at the worst corner with 10 to
        15% margin, and a fault that still settles stays in as a listed miss.
      - The extra-branch fault, after the faulted case is worked out in the sizing report.
-     - Worked out in ``doc/sizing.rst``, section 5; the fault entry is not yet written (see 15)
+     - Worked out in ``doc/sizing.rst``, section 5. Both entries are in ``signoff/ota.toml``:
+       ``extra_branch_halved`` is a listed miss (err1_pct at most 0.064% at ``ss_hot_lo``) and
+       ``extra_branch_halved_ratio`` is caught (0.844 to 0.868), in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 4
      - The dummy rule wanted both diffusions of a dummy on one rail, which every correct ABBA
        pair, transmission gate and cascode breaks. The mos row had no ring, cells without
@@ -85,7 +88,9 @@ the test or run that covers it, and the status says whether that test exists tod
        is read at that instant across the sampling capacitors of the next stage.
      - The Icarus test of the control logic, which checks the edge order at every tick, and the
        settle bench.
-     - Not yet
+     - Covered now: ``make rtl-test`` checks every tick of a period, and the settle bench reads
+       each residue 0.1 ns before the fall of the early phase (``doc/settle_bench.rst``,
+       section 2), met at 14 corners in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 6
      - Stage 2 needed about 47 ns at ss, 85 C, 1.08 V. The budget counted Cf twice, took Cother
        and the input capacitance in beta too low, and allowed 6.9 time constants where a 60 degree
@@ -96,8 +101,9 @@ the test or run that covers it, and the status says whether that test exists tod
        pair, and the budget takes the time constants of the phase margin and a corner factor.
      - The sizing report compared with the settle bench at tt, and the settling rows at 14
        corners.
-     - The sizing report exists and is compared with a transistor-level probe at 14 corners
-       (``doc/sizing.rst``, section 4); the settle bench is not yet written
+     - Covered now: the settling rows are met at 14 corners (at most 0.024% in stage 1 and
+       0.0091% in stage 2) and the settling time at ``tt`` is compared with the sizing report
+       (``doc/settle_bench.rst``, sections 4 and 5), in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 7
      - Each folding sink carried exactly the tail current, so a full-scale step left one cascode
        with no current. Its booster then drove the gate toward ground and took 9 to 15 ns to
@@ -107,7 +113,8 @@ the test or run that covers it, and the status says whether that test exists tod
        clamped.
      - A check in the settle bench that every cascode current stays above 20% of its quiescent
        value during the step.
-     - Not yet
+     - Covered now: own row ``cascode_current``, least 0.355 at ``ss_cold_hi`` over 14 corners
+       in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 8
      - A plain booster cannot reach its cascode gate voltage because the magnitude of Vthp
        exceeds Vthn by 0.09 to 0.12 V. The PMOS-side booster output sits near 0.78 V at tt where
@@ -159,8 +166,9 @@ the test or run that covers it, and the status says whether that test exists tod
      - Serious
      - Both gain errors are also measured at VIN = +-0.20 V with D = -+3 (residue -+0.40 V, every
        unit still charged), and the worse of the two points is reported.
-     - The settle bench, once written. Pending as ``andlay:settle_fullswing_gain``.
-     - Not yet
+     - The settle bench (``doc/settle_bench.rst``, section 3.1).
+     - Covered now: ``gainerr1_pct`` and ``gainerr2_pct`` take the worst of four points, at
+       most 0.013% and 0.018% over 14 corners in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 13
      - The stage-2 reference run samples a fully settled stage-1 residue and the real run does not.
        A stage 1 that stops 0.4 mV short (0.05%) lets a stage 2 that is 2.0 mV off (0.25%) read
@@ -170,8 +178,9 @@ the test or run that covers it, and the status says whether that test exists tod
      - The input held on the stage-2 capacitors is recorded in both runs, and the ``err2_pct``
        reference is shifted by four times their difference. The held input is used as VIN in
        ``gainerr2_pct``.
-     - The settle bench, once written. Pending as ``andlay:settle_stage2_reference``.
-     - Not yet
+     - The settle bench (``doc/settle_bench.rst``, section 3.2) and its tests
+       (``tests/test_settle.py``).
+     - Covered now: ``err2_pct`` at most 0.0091% over 14 corners in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 14
      - An end dummy with its gate on the rail and both diffusions on its neighbour's net (the tail
        node of a pair, say) is a live device to the sign-off LVS, which drops only a dummy whose
@@ -193,7 +202,8 @@ the test or run that covers it, and the status says whether that test exists tod
        settling entry as a listed miss and gets a second entry that expects ``current_ratio``; the
        plan's section 8.6 names settling only, and this row records the change.
      - Both fault entries in ``signoff/ota.toml`` once the settle and modes benches exist.
-     - Not yet (``andlay:fault_extra_branch``)
+     - Covered now: the settling entry is a listed miss (``ota:faults:extra_branch_halved``,
+       0.064% at ``ss_hot_lo``) and the ratio entry is caught, in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 16
      - A slow booster doublet sets the last 0.1% at ss_hot_lo, where the model is optimistic (35.4
        ns with the corrected slew, against 38.9 ns in the probe after the CMFB resizing of case 32,
@@ -206,7 +216,9 @@ the test or run that covers it, and the status says whether that test exists tod
        unity-gain frequency to twice the closed-loop bandwidth, below the fold pole, goes with
        the settle bench.
      - The settle bench at ss_hot_lo, reading the error at 45 ns; the probe of ``doc/sizing.rst``.
-     - Not yet (``andlay:booster_doublet``)
+     - Covered now: the settle bench reads err1_pct 0.0031% and settle1_ns 35.5 ns at
+       ``ss_hot_lo``, and at most 0.024% at any corner, in ``signoff run signoff/ota.toml -j 6``
+       on the tree of commit 957ccda, so no booster change is made
    * - 17
      - The sizing model slewed each output at the whole tail current over the load, twice the real
        rate, and the load-sizing note said that the design does not slew.
@@ -385,18 +397,20 @@ the test or run that covers it, and the status says whether that test exists tod
        recovers slowly. The start-up bench, which has no differential swing, cannot see it.
        At ``ss_1v08`` two mismatch samples read -0.073% and -0.037%.
      - Serious
-     - None in the netlist yet. 20 pF on both vbpx and vbnx brought ``tt_hot_lo`` to +0.094%, on
-       either one alone it did not. A later study on copies of the netlist and of the review's
-       bench found the fix: an NMOS of 70 um / 1 um from ``mode1_b`` to vbnx and a PMOS of
-       104 um / 0.5 um from ``mode1`` to vbpx, each with drain and source on the mode line,
-       inject the opposite charge at each mode edge. The stage-1 residue at 45 ns then read
-       -0.008, +0.003, -0.015 and -0.001% at ``tt_hot_lo``, ``ss_hot_lo``, ``ff_hot_lo`` and
-       ``tt``, with no added current and the openloop figures unchanged. It lands with the
-       settle bench that proves it, together with the sizing entries and an operating-point
-       reader that skips devices whose drain is their source.
+     - Fixed in commit bdb681f. 20 pF on both vbpx and vbnx had brought ``tt_hot_lo`` to
+       +0.094%, and on either one alone it did not. A study on copies of the netlist and of
+       the review's bench found the fix that is now in the netlist: ``XMkickn``, an NMOS of
+       70 um / 1 um from ``mode1_b`` to vbnx, and ``XMkickp``, a PMOS of 104 um / 0.5 um from
+       ``mode1`` to vbpx, each with drain and source on the mode line, inject the opposite
+       charge at each mode edge. They add no supply current, leave the openloop figures
+       unchanged, and load ``mode1`` and ``mode1_b`` with about 0.5 pF each. The
+       operating-point reader skips devices whose drain is their source.
      - The settle bench (``settling_stage1``) with the switched-capacitor CMFB and the modes
        clocked, at the hot low-supply corners and ``ss_1v08``, and the mc bench.
-     - Not yet (``andlay:cmfb_settling``)
+     - Covered now: with ``XMkickn`` and ``XMkickp`` in the netlist since commit bdb681f the
+       settle bench reads err1_pct 0.0133%, 0.0031%, 0.0239% and 0.0010% at ``tt_hot_lo``,
+       ``ss_hot_lo``, ``ff_hot_lo`` and ``ss_1v08`` in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda. The mc bench is not
+       written yet
    * - 34
      - The static common-mode error of the switched-capacitor CMFB is vcmfb - vcm, set by the
        vcm reference. ``standin_gap`` reads 20.85 mV at ``ss_cold_hi`` and 18.06 mV at
