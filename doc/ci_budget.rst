@@ -17,7 +17,8 @@ it.
 Each run below was a fresh clone of main with an empty HOME, started as ``taskset -c 0,1 bash
 .ci/run`` on the session's machine. The run of 70857a8 had a copy of the shared folder beside the
 clone, as CI has, and the run of ab80489 had none, so its lock check had nothing to compare. The
-runs of abe0261, 0df2565, dc51672 and 1ce1066 also had the copy. The times are listed in the following table.
+runs of abe0261, 0df2565, dc51672, 1ce1066 and b75848b also had the copy. The times are listed in the
+following table.
 
 ==========  ==============================================  ===========  ==========  =========
 Commit      Contents                                        Cells        Wall time   CPU time
@@ -32,6 +33,9 @@ dc51672     the same with the loop and stand-in benches     25 and ota   30 min 
             and the resized CMFB
 1ce1066     the same with the sizing tests of the CMFB      25 and ota   28 min 9 s  52 min 54 s
             keys and the review's documents
+b75848b     the same with the control logic, the MDAC       25, ota and  23 min 28 s 43 min 22 s
+            pair, the settle and modes benches and the      mdac_pair
+            phase-swap and extra-branch faults
 ==========  ==============================================  ===========  ==========  =========
 
 2. Parts of the runs
@@ -69,9 +73,30 @@ took 84 s against 55 s, on the same benches. Its largest process held 4.9 GB.
 The run of 1ce1066 took 5 min 6 s for the OTA spec check and 89 s for 490 unit tests, and
 its largest process held 4.6 GB.
 
-The tables take most of the run. The largest process held 4.9 GB, against the 24 GiB of a
-CI machine. The loop, settle, modes, cmfb, noise and mc benches, the Monte Carlo run and the block faults
-are not built yet, and the plan gives them about 75 CPU minutes, so on 2 cores the whole run would
-reach about 63 minutes with the tables as they are. The tables or the benches must therefore
-be made cheaper before the OTA benches land, for example by building only the lengths and
-corners that the sizing reads.
+The run of b75848b is the first with the MDAC pair under the control logic. Its parts are
+listed in the following table, from the times of the files that each step wrote and from
+what ``signoff run`` printed. The machine carried three other simulation jobs on its other
+cores during the run.
+
+=========================================================  ==========
+Step                                                       Time
+=========================================================  ==========
+install, Verilator model and build of the 25 cells         33 s
+gm/ID tables (108 ngspice runs)                            9 min 32 s
+sizing check at 14 corners                                 38 s
+unit tests (637)                                           49 s
+primitives sign-off                                        about 50 s
+OTA spec check (openloop, loop, settle and modes at 14     5 min 18 s
+corners, start-up at two, stand-in at one)
+OTA faults (phase swap, extra branch halved twice)         5 min 46 s
+=========================================================  ==========
+
+In that run the settle deck took 16.3 to 18.8 s of wall time a corner, two at a time on the
+2 cores, and 243 s for the 14 corners. The modes deck took 91 s for the 14 corners. The
+tables took 9 min 32 s against 21 min 14 s in the run of abe0261 with the same code, so
+most of that earlier time was the load of other jobs. The largest process held 4.9 GB.
+
+The cmfb, noise and mc benches are not in these runs. The plan gives the Monte Carlo run
+of 40 samples 20 CPU minutes, and one mc run took 14 to 22 s of wall time at ``ss_1v08``
+in ``signoff sim signoff/ota.toml mc --schematic --corner ss_1v08 --samples 2 -j 2``
+while the CI run above was going, so the 40 samples add about 5 minutes on 2 cores.

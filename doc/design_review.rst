@@ -18,7 +18,13 @@ not kept. Case 32 was found by the start-up bench of the OTA netlist. Cases 33 t
 from the review of the CMFB resizing of case 32 (commit ec38bfb), held by a helper that had
 no part in it and was given the plan, the locked specification, the change and its figures;
 it ran its own decks, including a closed-loop bench of both stages with ideal switches and
-the switched-capacitor CMFB clocked, which were not kept. Each row gives the fix now in the plan or the design, or the reason for none, and
+the switched-capacitor CMFB clocked, which were not kept. Cases 39 to 49 come from the review
+of the mode-line capacitors ``XMkickn`` and ``XMkickp`` of case 33, held by a helper that had
+no part in them and was given the plan, the locked specification and the netlist. It ran
+the settle, start-up, stand-in, modes and openloop benches with ``signoff sim`` on the tree
+of commit 616da5d, with the two devices at minimum width and at 0.8 and 1.2 times their
+width, and copies of the settle deck at ``ff_hot_lo`` with changed mode drivers and at
+corners outside the locked table, none of which were kept. Each row gives the fix now in the plan or the design, or the reason for none, and
 the test or run that covers it, and the status says whether that test exists today.
 
 .. list-table::
@@ -453,7 +459,8 @@ the test or run that covers it, and the status says whether that test exists tod
      - Minor
      - None: both rows hold. The modes and settle benches will measure them.
      - The modes and settle benches.
-     - Not yet
+     - Covered now: ratio at most 0.772 at ``ss_cold_lo`` and stage-2 error at most 0.0091%
+       over 14 corners in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
    * - 38
      - The stand-in and start-up decks compute their figures in the ngspice control language with
        no test of that arithmetic (the larger of two gaps, the drift limit, a missing input), and
@@ -462,3 +469,106 @@ the test or run that covers it, and the status says whether that test exists tod
      - None yet; tests on a fixture deck, as the primitive benches have, go with the settle bench.
      - Tests of the bench arithmetic.
      - Not yet (``andlay:bench_tests``)
+   * - 39
+     - The cancellation depends on the edge rate of mode1 and mode1_b, which the plan does not
+       specify. With 3 kOhm in series with each mode line the stage-1 error read -0.060% at
+       ``ff_hot_lo``, -0.053% at ``ss_hot_lo`` and -0.055% at ``tt_hot_lo`` (+0.024% with
+       ideal drivers), because part of the kick capacitors' charge arrives at the end of a slow
+       edge. The same resistance loads the lines: the 10 to 90% rise of mode1 went from 0.51
+       to 1.27 ns with the devices in.
+     - Serious
+     - None in this release: the error stays inside 0.1% with 3 kOhm drivers. A drive
+       requirement (source resistance or edge time into the loads of ``doc/ota.rst``, section
+       1.1) goes into the port table with the control logic's drivers, and the settle bench
+       then drives the mode ports through the slowest allowed driver.
+     - The settle bench with the specified mode drivers at the hot low-supply corners.
+     - Open (``andlay:mode_drive``)
+   * - 40
+     - The fix rests on the ratio of two different capacitances. Either device at 0.8 or 1.2
+       times its width moves the stage-1 error by 0.03 to 0.05% (+0.070% and +0.077% at
+       ``ff_hot_lo`` with kickn or kickp at 0.8 times). The devices move only about 84 and
+       104 fC, so about 15 fF of routing between the mode lines and vbnx or vbpx can shift the
+       balance by as much again.
+     - Serious after extraction
+     - Shield vbnx and vbpx from the mode lines in the OTA layout, and pick ``kick_n`` and
+       ``kick_p`` again on the extracted netlist.
+     - The settle bench on the extracted OTA at the hot low-supply corners.
+     - Open (``andlay:ota_layout``)
+   * - 41
+     - Neither device is in inversion where it works: kickn's VGS is 0.18 to 0.34 V and kickp's
+       VSG 0.30 to 0.47 V in stage-1 mode, so a third of kickn's charge arrives in the last
+       0.1 V of the edge, in weak inversion. The match is held at the 14 corners, at sf and fs
+       with 1.08 V at -40 and 85 C, and at ff with 55 C and 1.14 V (at most 0.024%).
+     - Moderate
+     - None while cases 39 and 40 are covered. A linear cap_cmim of 80 to 100 fF would not
+       depend on voltage but may track the MOS switches less well.
+     - The settle bench at 14 corners, and the sf and fs crossings of the plan once a year.
+     - Covered at the 14 corners in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
+   * - 42
+     - Bounce on the control logic's supply reaches vbnx and vbpx through the devices, which are
+       at their most capacitive in stage-1 mode. A 50 mV, 0.4 ns bounce 3.4 ns before each
+       stage-1 sample moved the error at ``ff_hot_lo`` by -0.024%, five times the shift
+       without the devices.
+     - Moderate
+     - None in this release. The mode-line drivers need a quiet supply or a filter at the OTA
+       boundary, which goes with the drive requirement of case 39.
+     - The settle bench with a bounce source on the mode lines.
+     - Open (``andlay:mode_drive``)
+   * - 43
+     - A skew of 1 ns between mode1 and mode1_b moves the stage-1 error by up to 0.04%
+       (+0.037% at ``ff_hot_lo`` with mode1 late). The edges still fall inside the 2.5 ns gap
+       of the plan's timing.
+     - Minor
+     - None: one flip-flop drives each mode output. A skew limit goes with the drive
+       requirement of case 39.
+     - The Icarus edge-order test and one settle run with the allowed skew.
+     - Open (``andlay:mode_drive``)
+   * - 44
+     - The devices cannot cancel the part of the kick that differs between the a and b side
+       switches of the extra branch, so mismatch of those switches stays in the residue
+       (reasoning, not simulated).
+     - Moderate
+     - None beyond the mc bench.
+     - The mc bench, 40 samples at ``ss_1v08``.
+     - Not yet
+   * - 45
+     - vbnx and vbpx are still 0.2 to 0.4 mV off 47.5 ns after each mode edge at ``ff_hot_lo``,
+       so the design now relies on the cancellation across the whole window rather than on
+       the bias settling in the gap, and holds at the 50 ns mode spacing of 10 MS/s only.
+     - Minor
+     - None in the netlist. The OTA note states that the mode edges are cancelled, not
+       settled, and a slower clock or a held-clock test mode needs its own settle run.
+     - The settle bench at 14 corners; a run with a longer period if one is used.
+     - Covered at 10 MS/s in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
+   * - 46
+     - The devices have drain on source and the gate on its own net, so they stay live in LVS,
+       and the openloop reader skips every device whose drain is its source, so a layout short
+       across a real transistor would leave the saturation row silently (LVS would still find
+       the short). A layout reviewer sees a mos row with both diffusions on a digital line.
+     - Minor
+     - Draw them as named capacitor rows in the OTA layout, and have the saturation reader skip
+       only these two instances.
+     - LVS of the OTA layout and the openloop saturation row after extraction.
+     - Open (``andlay:ota_layout``)
+   * - 47
+     - Every mode edge pushes junction current of kickn's n+ diffusion into the substrate and of
+       kickp's p+ into its n-well on vdd (reasoning).
+     - Minor
+     - Place both rows where the mode lines enter the OTA, inside their own rings and away
+       from the input pairs.
+     - The settle bench after extraction with supply and ground impedance.
+     - Open (``andlay:ota_layout``)
+   * - 48
+     - Case 33 gave the study bench's residues (-0.008 to +0.003%), not those of the committed
+       settle bench.
+     - Minor
+     - Fixed: case 33 now gives the committed bench's figures and names their run.
+     - This table.
+     - Covered now
+   * - 49
+     - The devices raise the current ratio at ``tt`` from 0.727 to 0.757, because the stage-1
+       current averaged over the window falls from 0.937 to 0.903 mA.
+     - Minor
+     - None: the ratio stays at most 0.772 against 0.8.
+     - The modes bench at 14 corners.
+     - Covered now in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda

@@ -70,7 +70,10 @@ capacitors in ``ota_core`` have their drain and source on the opposite mode line
 edge couples a charge of the other sign onto the same bias line. They are listed in the
 following table. Their sizes are fixed design choices (``kick_n`` and ``kick_p`` in the
 ``[core]`` section of ``cells/ota/design.toml``) taken from the study of case 33, and they
-carry no DC current.
+carry no DC current. The bias lines do not settle between mode edges: vbnx and vbpx are
+still 0.2 to 0.4 mV off 47.5 ns after an edge at ``ff_hot_lo``, so the design relies on the
+cancellation over the whole window at the 50 ns mode spacing of 10 MS/s (design review case
+45). Their balance also depends on the drive of the mode lines (case 39).
 
 ===========  ============  ====  ==========  ====  ====  =======  ===
 Device       Type          Gate  Drain and   Body  W um  Fingers  L
