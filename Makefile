@@ -10,10 +10,13 @@ TABLES       := build/gmid
 GMID_JOBS    ?=
 SIZING_JOBS  ?= $(shell nproc)
 RTL          := build/rtl
+MC_SAMPLES   ?= 200
+MC_SEED      ?= 2
+MC_JOBS      ?= $(shell nproc)
 
 export KLAYOUT_PATH
 
-.PHONY: all install build tables sizing sizing-check test unit structure signoff clean kit pictures rtl rtl-test
+.PHONY: all install build tables sizing sizing-check test unit structure signoff clean kit pictures rtl rtl-test mc
 
 all: install rtl build tables sizing-check
 
@@ -54,6 +57,12 @@ rtl-test:
 	mkdir -p $(RTL)/tb
 	iverilog -g2012 -Wall -o $(RTL)/tb/control_tb.vvp rtl/control_tb.v rtl/control.v
 	vvp -n $(RTL)/tb/control_tb.vvp
+
+# more Monte Carlo samples than CI runs, with another seed, into the datasheet's histogram
+mc: rtl
+	signoff sim signoff/ota.toml mc --schematic --samples $(MC_SAMPLES) --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc
+	$(PYTHON) -m andlay.bench.mc_report --runs build/mc/spec/mc --samples $(MC_SAMPLES) --seed $(MC_SEED) \
+		--svg doc/mc_histogram.svg
 
 pictures: kit
 	$(KLAYOUT) -zz -r andlay/pictures.py -rd root=$(CURDIR)

@@ -362,7 +362,10 @@ the test or run that covers it, and the status says whether that test exists tod
      - Minor
      - A noise budget goes with the noise bench.
      - The noise bench.
-     - Not yet (``andlay:ota:input_noise``)
+     - Budget in ``doc/noise_bench.rst``, section 6: 184.6 uV at ``tt`` (10.29 effective
+       bits) and 201.8 uV at ``ff_hot_hi`` (10.16). The OTA term (109.7 uV at ``tt``) exceeds
+       the stage-1 kT/C at all 14 corners, so the 90 uV of the stretch row is missed
+       (``andlay:ota:input_noise``)
    * - 31
      - Smaller risks: the extra-branch devices dump charge at each mode change (about 25 mV of
        common-mode kick, estimated), one 70 um gate stands for four sampling gates in Cother, a 1
@@ -427,8 +430,11 @@ the test or run that covers it, and the status says whether that test exists tod
      - Moderate
      - None yet. A vcm replica biased at the CMFB device's drain voltage and carrying a copy of
        its current, and larger generators, belong with the CMFB netlist change of case 33.
-     - The stand-in bench at the extreme corners and a Monte Carlo figure of vcmfb - vcm.
-     - Not yet (``andlay:cmfb_reference``)
+     - The stand-in bench at the extreme corners, the cmfb bench, and a Monte Carlo figure
+       of vcmfb - vcm.
+     - Measured by the cmfb bench at 14 corners: err_mv 2.42 to 21.31 mV, largest at
+       ``ss_cold_hi`` (``doc/cmfb_bench.rst``). Open (``andlay:cmfb_reference``,
+       ``andlay:ota:cmfb_error``)
    * - 35
      - The stand-in has a DC gain of 20, so ``output_common_mode`` and ``loop_common_mode`` print
        a twentieth of the error that the switched-capacitor CMFB would leave (0.73 mV printed
@@ -441,7 +447,10 @@ the test or run that covers it, and the status says whether that test exists tod
        vcmfb - vcm figure would make them speak for the real CMFB.
      - The stand-in bench at more corners, and the settle and cmfb benches, which run the
        switched-capacitor CMFB.
-     - Not yet (``andlay:standin_fidelity``)
+     - Partly: the settle bench meets its rows with the switched-capacitor CMFB clocked, and
+       the cmfb bench reads its loop settling 0.633 to 0.646 a period (219 to 229 ns)
+       against 224 ns from the capacitor ratio. The stand-in itself is unchanged
+       (``andlay:standin_fidelity``)
    * - 36
      - The extra-load trim of one unit balances the extra branch at ``tt`` only. The surplus of
        extra load and half the extra tail over the extra sink runs from -7.0 uA at
@@ -451,7 +460,10 @@ the test or run that covers it, and the status says whether that test exists tod
      - The trim must now be a whole number (``test_extra_load_trim_of_no_whole_units_fails``).
        Computing the balance from the mirrors' drain voltages in the sizing goes with case 33.
      - The modes and cmfb benches over the corners.
-     - Not yet (``andlay:cmfb_reference``)
+     - Measured by the cmfb bench: the common mode at the stage-1 and stage-2 sampling
+       instants differs by up to 27 mV (``ff_hot_hi``, -12.8 and +14.3 mV), more than the
+       vcmfb difference, because the output moves several times as far as vcmfb at a mode
+       change. Open (``andlay:cmfb_reference``)
    * - 37
      - The resizing costs 32 uA in both modes: the supply ratio reaches 0.7737 at ``ss_cold_lo``
        in the probe, above the 0.77 design value and 0.026 below the limit, and the model's

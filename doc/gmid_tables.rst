@@ -15,14 +15,26 @@ code. They are built by ``python3 -m andlay.sizing.tables`` (``make tables``)
 from ngspice DC sweeps with the kit's models, ``cornerMOSlv.lib`` and the
 PSP103 OSDI module. Each run simulates one finger of W = 5 um (``ng=1``) at one
 corner and one length. It steps the body source over the VSB axis and runs a
-nested DC sweep of VGS and VDS at each step. The PMOS sources are turned so
-that every voltage is swept as a magnitude. Every current, conductance and
-capacitance is divided by 5 um before it is stored, so the tables hold values
-per um of width. Runs use one
-ngspice thread each and are spread over a process pool (``--jobs``, by default
-the number of cores).
+nested DC sweep of VDS and VGS at each step, with VDS as the inner sweep. A VDS
+step changes the drain current less than a VGS step, so the run needs fewer Newton
+iterations: 0.83 million against 1.00 million with VGS inside, for the NMOS at
+tt, 27 C and L = 0.3 um (ngspice ``rusage``, tree of this note). The PMOS
+sources are turned so that every voltage is swept as a magnitude. Every
+current, conductance and capacitance is divided by 5 um before it is stored,
+so the tables hold values per um of width. Runs use one ngspice thread each
+and are spread over a process pool (``--jobs``, by default the number of
+cores).
 
-The tables cover the corners in the following table, 18 files in all, each
+Only the corners and lengths that the OTA sizing reads are built. The corners
+are the processes and temperatures of the corners in ``signoff/ota.limits.toml``,
+which leave out ff at 27 C, and the lengths are those of the devices in
+``cells/ota/sizes.spice`` and of the comparator device in
+``cells/ota/load.toml``. Both lists are held in ``CORNERS`` and ``LENGTHS`` of
+the generator, and ``tests/test_gmid.py`` fails when they differ from what the
+OTA uses, so a new corner or device length must be added there before the
+sizing can read it.
+
+The tables cover the corners in the following table, 16 files in all, each
 written to ``build/gmid/<device>_<process>_<temp>.pkl`` (for example
 ``nmos_tt_27.pkl`` or ``pmos_ss_-40.pkl``).
 
@@ -31,7 +43,7 @@ Process    Model section of ``cornerMOSlv.lib``    Temperature (C)
 =========  ======================================  ===============
 tt         ``mos_tt``                              -40, 27, 85
 ss         ``mos_ss``                              -40, 27, 85
-ff         ``mos_ff``                              -40, 27, 85
+ff         ``mos_ff``                              -40, 85
 =========  ======================================  ===============
 
 The grid is listed in the following table. VGS, VDS and VSB are magnitudes for
@@ -43,7 +55,8 @@ falls exponentially with VDS.
 =====  ==================  ==========================================================  ======
 Axis   Range               Steps                                                       Points
 =====  ==================  ==========================================================  ======
-L      0.13 um to 2 um     0.13, 0.2, 0.3, 0.5, 1 and 2 um                             6
+L      0.13 um to 2 um     NMOS: 0.13, 0.3, 1 and 2 um                                 4
+                           PMOS: 0.13, 0.2, 0.3, 0.5 and 2 um                          5
 VGS    0 V to 1.32 V       7.5 mV to 0.15 V, 6.25 mV to 0.6 V, 7.5 mV to 0.75 V,       137
                            15 mV to 0.9 V, 30 mV to 1.32 V
 VDS    0 V to 1.32 V       10 mV to 0.05 V, 5 mV to 0.25 V, 10 mV to 0.4 V,            92
@@ -58,9 +71,10 @@ inside the table.
 
 Each table is a pickled dict in the layout that pygmid's ``Lookup`` loads. The
 axes ``L`` (um), ``VGS``, ``VDS`` and ``VSB`` (V) are 1-D float64 arrays. Every
-quantity is a float32 array of shape (6, 137, 92, 29) in the order L, VGS, VDS,
-VSB. The stored quantities and the PSP103 operating-point values they are made
-of are listed in the following table.
+quantity is a float32 array in the order L, VGS, VDS, VSB, of shape
+(4, 137, 92, 29) for the NMOS and (5, 137, 92, 29) for the PMOS. The stored
+quantities and the PSP103 operating-point values they are made of are listed
+in the following table.
 
 =========  ======  ====================================  ==================================
 Key        Unit    PSP103 values                         Meaning
@@ -114,7 +128,7 @@ pygmid interpolates with ``interpn`` and ``bounds_error`` off, so it
 extrapolates outside the grid without a warning. Every argument is therefore
 checked first, and a point outside the table raises ``RangeError``, a subclass
 of ``ValueError`` that names the quantity, the value and the range. L must be
-one of the six table lengths, and a length between them is refused, because
+one of the lengths of the table, and a length between them is refused, because
 the error of section 3 was measured along the grid lengths only. In
 ``look_up`` a gm/ID, ID/W or other ratio that the table does not reach, over
 the part of the curve that pygmid reads, is refused in the same way.
@@ -131,30 +145,30 @@ gives the target back.
 
 The error was measured at grid midpoints by ``python3 -m andlay.sizing.tables
 --out build/gmid --check --devices nmos pmos --processes tt ss ff --temps 85
---jobs 4``, on the tables that ``make tables GMID_JOBS=6`` built with the VSB
-axis of section 2, at the commit of this note. For every table and length the
-check simulates the device at points half a step away from the grid, along VGS,
-VDS or VSB alone and at the centres of the grid cells (half a step along all
-three). It compares the table read through ``load`` and pygmid with those
-direct values. The design region is the strong-inversion side of the gm/ID
-peak with gm/ID from 5 S/A to 25 S/A, over the whole VSB axis and VDS from
-0.1 V to 1.32 V. The triode strip, VDS from 0.05 V to 0.1 V, is listed apart
-because the sizing reads GDS there at the output extremes.
+--jobs 2``, on the tables that ``make tables GMID_JOBS=2`` built at the commit
+of this note. For every table and length the check simulates the device at
+points half a step away from the grid, along VGS, VDS or VSB alone and at the
+centres of the grid cells (half a step along all three). It compares the table
+read through ``load`` and pygmid with those direct values. The design region is
+the strong-inversion side of the gm/ID peak with gm/ID from 5 S/A to 25 S/A,
+over the whole VSB axis and VDS from 0.1 V to 1.32 V. The triode strip, VDS
+from 0.05 V to 0.1 V, is listed apart because the sizing reads GDS there at the
+output extremes.
 
-The worst errors over the six tables at 85 C and their six lengths are listed in
-the following table, with the place of the worst error in the design region
-(table, then L, VGS, VDS and VSB).
+The worst errors over the six tables at 85 C and their lengths (four of the
+NMOS, five of the PMOS) are listed in the following table, with the place of
+the worst error in the design region (table, then L, VGS, VDS and VSB).
 
 ======  ========  ======  ======  ======================================================
 Offset  Quantity  Design  Triode  Worst design point
 ======  ========  ======  ======  ======================================================
-VGS     ID        0.44 %  0.44 %  ``nmos_ff_85``, 0.2 um, 0.0862 V, 0.215 V, 0.27 V
-VGS     GM        0.44 %  0.44 %  ``nmos_ff_85``, 0.2 um, 0.0788 V, 0.28 V, 0.24 V
+VGS     ID        0.44 %  0.44 %  ``nmos_ff_85``, 0.3 um, 0.0338 V, 0.1 V, 0 V
+VGS     GM        0.44 %  0.44 %  ``pmos_ff_85``, 0.3 um, 0.1237 V, 0.43 V, 0.15 V
 VGS     GDS       0.86 %  0.46 %  ``pmos_ss_85``, 2 um, 0.7575 V, 0.27 V, 1 V
 VGS     CGG       0.08 %  0.09 %  ``nmos_ff_85``, 2 um, 0.1462 V, 1.32 V, 0.68 V
 VDS     ID        0.04 %  0.08 %  ``pmos_ss_85``, 0.13 um, 0.4688 V, 0.74 V, 1 V
 VDS     GM        0.04 %  0.08 %  ``nmos_ff_85``, 2 um, 0.525 V, 0.255 V, 0.96 V
-VDS     GDS       0.57 %  0.40 %  ``pmos_ss_85``, 2 um, 0.5938 V, 0.255 V, 0 V
+VDS     GDS       0.57 %  0.39 %  ``pmos_ss_85``, 2 um, 0.5938 V, 0.255 V, 0 V
 VDS     CGG       0.03 %  0.02 %  ``nmos_ff_85``, 2 um, 0.5 V, 0.255 V, 1 V
 VSB     ID        0.39 %  0.40 %  ``pmos_tt_85``, 0.2 um, 0.2188 V, 0.1 V, 0.38 V
 VSB     GM        0.38 %  0.39 %  ``pmos_tt_85``, 0.2 um, 0.2188 V, 0.1 V, 0.38 V
@@ -168,8 +182,12 @@ centre  CGG       0.12 %  0.15 %  ``nmos_ff_85``, 2 um, 0.1313 V, 0.1025 V, 0.42
 
 ID, GM and CGG stay within 1% over the whole region, cell centres included.
 GDS stays within 1% half a step along any one axis, and at the cell centres,
-where the three errors add, it reaches 1.5%. The check took 12 min 56 s and
-53 CPU minutes on 4 processes.
+where the three errors add, it reaches 1.5%. The check took 7 min 53 s and
+16.4 CPU minutes (858 s user and 129 s system time) on 2 processes. Its
+figures are those of the check of all six lengths at commit 616da5d, except
+that the worst VDS error of GDS in the triode strip fell from 0.40% to 0.39%
+and the worst VGS errors of ID and GM, 0.44% both times, moved from the NMOS
+at 0.2 um, which is no longer built, to the places above.
 
 The tables at -40 C and 27 C were not checked again. The earlier check of all
 18 tables, at commit b03c5e0 with a VSB axis of 30 mV steps to 0.3 V and 40 mV
@@ -215,14 +233,28 @@ pmos    CDD, AC    3.909 fF    3.910 fF    -0.005 %
 5. Build time and size
 ----------------------
 
-``make tables GMID_JOBS=6`` at the commit of this note took 6 min 57 s and
-40.8 CPU minutes (2172 s user and 273 s system time) on the session's
-machine, while other jobs used two to three more cores. Each table is 96.5 MB
-and the 18 tables take 1.7 GB in ``build/gmid``. The peak memory of one
-process was not measured again; with the VSB axis of 16 points it was 293 MB.
-The midpoint check of section 3 costs about four times the CPU time of the
-build and is not part of ``make``. The time of the build on 2 cores in CI is
-kept in ``doc/ci_budget.rst``.
+The build was timed with ``/usr/bin/time -v`` on the session's machine, which
+other jobs shared, before and after the corners, lengths and sweep order of
+section 1 were adopted. The figures are listed in the following table.
+
+==========================  ======  =====  ==========  ==========  ==========  ==========
+Build                       Tables  Runs   Wall time   User time   Sys time    CPU time
+==========================  ======  =====  ==========  ==========  ==========  ==========
+before, commit 616da5d      18      108    8 min 40 s  904 s       143 s       17.5 min
+this note                   16      72     5 min 24 s  562 s       90 s        10.9 min
+==========================  ======  =====  ==========  ==========  ==========  ==========
+
+Both were ``python3 -m andlay.sizing.tables --out <folder> --jobs 2``, the
+command of ``make tables GMID_JOBS=2``. Most of a run is spent in the PSP103
+evaluations and in fetching the 13 operating-point values at every point. In
+one NMOS run at tt, 27 C and L = 0.3 um with the earlier sweep order, leaving
+the values out cut the ngspice time from 9.2 s to 6.7 s and writing no raw
+files saved 0.4 s, while 870 sweeps of one point each took 0.4 s in all, so
+the number of ``dc`` commands hardly counts. Each NMOS table is 64.3 MB and
+each PMOS table 80.4 MB, and the 16 tables take 1.19 GB in ``build/gmid``.
+The largest process held 399 MB. The midpoint check of section 3 is not part
+of ``make``. The time of the build on 2 cores in CI is kept in
+``doc/ci_budget.rst``.
 
 6. Limits
 ---------

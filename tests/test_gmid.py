@@ -305,12 +305,73 @@ def test_overlapping_segments_are_refused():
 
 
 def test_full_grid_reaches_the_edges():
-    axes = tables.FULL.axes()
-    assert axes["VGS"][0] == 0.0 and axes["VGS"][-1] == pytest.approx(1.32)
-    assert axes["VDS"][0] == 0.0 and axes["VDS"][-1] == pytest.approx(1.32)
-    assert axes["VSB"][0] == 0.0 and axes["VSB"][-1] == pytest.approx(1.0)
-    assert 0.05 in np.round(axes["VDS"], 6) and 0.1 in np.round(axes["VDS"], 6)
-    assert list(axes["L"]) == [0.13, 0.2, 0.3, 0.5, 1.0, 2.0]
+    for device in tables.DEVICES:
+        axes = tables.FULL.axes(device)
+        assert axes["VGS"][0] == 0.0 and axes["VGS"][-1] == pytest.approx(1.32)
+        assert axes["VDS"][0] == 0.0 and axes["VDS"][-1] == pytest.approx(1.32)
+        assert axes["VSB"][0] == 0.0 and axes["VSB"][-1] == pytest.approx(1.0)
+        assert 0.05 in np.round(axes["VDS"], 6) and 0.1 in np.round(axes["VDS"], 6)
+    assert list(tables.FULL.axes("nmos")["L"]) == [0.13, 0.3, 1.0, 2.0]
+    assert list(tables.FULL.axes("pmos")["L"]) == [0.13, 0.2, 0.3, 0.5, 2.0]
+
+
+def test_deck_sweeps_vds_inside_vgs(tmp_path):
+    grid = tables.REDUCED
+    job = tables.Job("nmos", "tt", 27, 0.13, grid.vgs, grid.vds, grid.vsb, str(tmp_path))
+    text, count = tables.deck(job, str(tmp_path))
+    sweeps = [line.split() for line in text.splitlines() if line.startswith("dc ")]
+    assert len(sweeps) == count == len(grid.vsb) * len(tables.runs(grid.vgs)) * len(tables.runs(grid.vds))
+    assert all(sweep[1] == "vd" and sweep[5] == "vg" for sweep in sweeps)
+
+
+def test_tables_of_each_device_hold_their_own_lengths():
+    grid = Grid(name="mixed", lengths={"nmos": (0.13, 1.0), "pmos": (0.2,)}, vgs=(0.0, 0.6), vds=(0.3,), vsb=(0.0,))
+    for device, lengths in grid.lengths.items():
+        results = {length: {name: np.full((2, 1, 1), index + 1.0) for name in tables.PARAMETERS}
+                   for index, length in enumerate(lengths)}
+        table = tables.assemble(device, "tt", 27, grid, results, "test")
+        assert list(table["L"]) == list(lengths)
+        assert table["ID"].shape == (len(lengths), 2, 1, 1)
+        assert table["ID"][-1, 1, 0, 0] == pytest.approx(len(lengths) / tables.WIDTH)
+
+
+# ------------------------------------------------------------------------------
+# Corners and lengths against the OTA
+# ------------------------------------------------------------------------------
+
+def test_table_corners_are_those_of_the_ota():
+    from andlay.sizing.devices import corners
+    used = {(corner.process, int(corner.temp)) for corner in corners()}
+    assert used == set(tables.CORNERS), "tables.CORNERS must list the process and temperature of every OTA corner"
+
+
+def test_table_lengths_are_those_of_the_ota_devices():
+    from andlay.sizing.load import read_loads
+    from andlay.sizing.ota import from_sized, read_design, read_sized, summary
+    sizes = from_sized(read_design(), read_sized((ROOT / "cells" / "ota" / "sizes.spice").read_text()))
+    used = {device: set() for device in tables.DEVICES}
+    for entry in summary(sizes)["devices"].values():
+        used[{"n": "nmos", "p": "pmos"}[entry["kind"]]].add(entry["length"])
+    used["nmos"].add(read_loads()["comparators"]["device"][1])
+    expected = {device: set(lengths) for device, lengths in tables.LENGTHS.items()}
+    assert used == expected, "tables.LENGTHS must list the length of every OTA device of each type"
+
+
+def test_selection_keeps_to_the_table_corners():
+    assert tables.selected(["nmos", "pmos"], ["ff"], [27, 85]) == [("nmos", "ff", 85), ("pmos", "ff", 85)]
+    assert tables.selected(["pmos"], ["tt"], [27]) == [("pmos", "tt", 27)]
+    assert len(tables.selected(list(tables.DEVICES), tables.PROCESSES, tables.TEMPERATURES)) == 16
+
+
+def test_selection_without_a_table_corner_fails(tmp_path, capsys):
+    with pytest.raises(tables.RunError, match=r"no table corner among those asked for \(ff 27\)"):
+        tables.selected(["nmos"], ["ff"], [27])
+    with pytest.raises(tables.RunError, match="no table corner"):
+        tables.selected(["nmos"], [], [85])
+    code = tables.main(["--out", str(tmp_path / "out"), "--processes", "ff", "--temps", "27"])
+    assert code == 1
+    assert "ff 27" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 def test_short_raw_file_is_refused(tmp_path):
@@ -419,7 +480,7 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 
 # A patch of the full grid, with its steps, around a bias off every grid point
-PROBE = Grid(name="probe", lengths=(0.3,),
+PROBE = Grid(name="probe", lengths={"nmos": (0.3,), "pmos": (0.3,)},
              vgs=tuple(steps((0.5, 0.6, 0.00625), (0.6075, 0.75, 0.0075))),
              vds=tuple(steps((0.505, 0.55, 0.015), (0.58, 0.7, 0.03))),
              vsb=tuple(steps((0.0, 0.3, 0.03))))

@@ -23,6 +23,16 @@ PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
 WIDTH = 5.0                 # um, one finger; the tables hold values per um
 
+# Only the corners and lengths that the OTA sizing reads are built, to keep the build
+# short. tests/test_gmid.py holds both lists to the corners of signoff/ota.limits.toml and
+# to the devices of cells/ota/sizes.spice and load.toml, so a new corner or length fails
+# there first.
+CORNERS = (("tt", -40), ("tt", 27), ("tt", 85),
+           ("ss", -40), ("ss", 27), ("ss", 85),
+           ("ff", -40),             ("ff", 85))
+LENGTHS = {"nmos": (0.13, 0.3, 1.0, 2.0),
+           "pmos": (0.13, 0.2, 0.3, 0.5, 2.0)}
+
 AXES = ("L", "VGS", "VDS", "VSB")
 QUANTITIES = ("ID", "GM", "GMB", "GDS", "CGG", "CGS", "CGD", "CDD", "CJD", "VDSAT", "VTH")
 PER_WIDTH = ("ID", "GM", "GMB", "GDS", "CGG", "CGS", "CGD", "CDD", "CJD")
@@ -102,19 +112,19 @@ def runs(axis):
 @dataclass(frozen=True)
 class Grid:
     name: str
-    lengths: tuple
+    lengths: dict               # um, for each device
     vgs: tuple
     vds: tuple
     vsb: tuple
 
-    def axes(self):
-        return {"L": np.array(self.lengths, dtype=float), "VGS": np.asarray(self.vgs),
+    def axes(self, device):
+        return {"L": np.array(self.lengths[device], dtype=float), "VGS": np.asarray(self.vgs),
                 "VDS": np.asarray(self.vds), "VSB": np.asarray(self.vsb)}
 
 
 FULL = Grid(
     name="full",
-    lengths=(0.13, 0.2, 0.3, 0.5, 1.0, 2.0),
+    lengths=LENGTHS,
     vgs=tuple(steps((0.0, 0.15, 0.0075), (0.15625, 0.6, 0.00625), (0.6075, 0.75, 0.0075),
                     (0.765, 0.9, 0.015), (0.93, 1.32, 0.03))),
     vds=tuple(steps((0.0, 0.04, 0.01), (0.05, 0.25, 0.005), (0.26, 0.4, 0.01),
@@ -124,7 +134,7 @@ FULL = Grid(
 
 REDUCED = Grid(
     name="reduced",
-    lengths=(0.13, 1.0),
+    lengths={"nmos": (0.13, 1.0), "pmos": (0.13, 1.0)},
     vgs=tuple(steps((0.0, 1.32, 0.04))),
     vds=tuple(steps((0.0, 1.32, 0.12))),
     vsb=tuple(steps((0.0, 0.5, 0.25))),
@@ -135,6 +145,17 @@ GRIDS = {grid.name: grid for grid in (FULL, REDUCED)}
 
 def table_name(device, process, temp):
     return f"{device}_{process}_{temp:d}"
+
+
+def selected(devices, processes, temps):
+    """(device, process, temp) of every table corner among the processes and temperatures asked for."""
+    chosen = [(device, process, temp) for device in devices for process, temp in CORNERS
+              if process in processes and temp in temps]
+    if not chosen:
+        asked = ", ".join(f"{process} {temp}" for process in processes for temp in temps) or "none"
+        listed = ", ".join(f"{process} {temp}" for process, temp in CORNERS)
+        raise RunError(f"no table corner among those asked for ({asked}); the tables cover {listed}")
+    return chosen
 
 
 def run_name(device, process, temp, length):
@@ -196,12 +217,14 @@ def deck(job, models):
              "set filetype=binary",
              f"pre_osdi {os.path.join(models, 'osdi', OSDI)}",
              f"save {vectors}"]
+    # VDS is the inner sweep. A VDS step changes the current less than a VGS step, so the
+    # points converge in about a sixth fewer Newton iterations than with VGS inside.
     count = 0
     for vsb in job.vsb:
         lines.append(f"alter vb dc={vsb:.6f}")
         for gate in runs(job.vgs):
             for drain in runs(job.vds):
-                lines += [f"dc vg {gate[0]:.6f} {gate[1]:.6f} {gate[2]:.6f} vd {drain[0]:.6f} {drain[1]:.6f} {drain[2]:.6f}",
+                lines += [f"dc vd {drain[0]:.6f} {drain[1]:.6f} {drain[2]:.6f} vg {gate[0]:.6f} {gate[1]:.6f} {gate[2]:.6f}",
                           f"write sweep{count}.raw {vectors}",
                           "destroy all"]
                 count += 1
@@ -292,9 +315,9 @@ def simulate(job):
 
 def assemble(device, process, temp, grid, results, command):
     """Pickled-table dict from the runs of every length, in pygmid's layout."""
-    axes = grid.axes()
+    axes = grid.axes(device)
     table = {"L": axes["L"], "VGS": axes["VGS"], "VDS": axes["VDS"], "VSB": axes["VSB"]}
-    per_length = [quantities(results[length]) for length in grid.lengths]
+    per_length = [quantities(results[length]) for length in grid.lengths[device]]
     for key in QUANTITIES:
         stack = np.stack([values[key] for values in per_length])
         if key in PER_WIDTH:
@@ -324,10 +347,10 @@ def write_table(table, path):
 def build(out, grid=FULL, devices=tuple(DEVICES), processes=PROCESSES, temps=TEMPERATURES,
           jobs=None, command="andlay.sizing.tables", report=print):
     """Simulate and write every table asked for; the paths written."""
+    tables = selected(devices, processes, temps)
     kit_root()
     os.makedirs(out, exist_ok=True)
     work = os.path.join(out, "work")
-    tables = [(device, process, temp) for device in devices for process in processes for temp in temps]
     for key in tables:
         path = os.path.join(out, table_name(*key) + ".pkl")
         for stale in (path, path + ".partial"):
@@ -340,7 +363,7 @@ def build(out, grid=FULL, devices=tuple(DEVICES), processes=PROCESSES, temps=TEM
     with ProcessPoolExecutor(max_workers=jobs or usable_cores()) as pool:
         futures = {}
         for key in tables:
-            for length in grid.lengths:
+            for length in grid.lengths[key[0]]:
                 folder = os.path.join(work, run_name(*key, length))
                 job = Job(*key, length, grid.vgs, grid.vds, grid.vsb, folder)
                 futures[pool.submit(simulate, job)] = (key, job)
@@ -356,7 +379,7 @@ def build(out, grid=FULL, devices=tuple(DEVICES), processes=PROCESSES, temps=TEM
                     other.cancel()
                 continue
             shutil.rmtree(job.folder, ignore_errors=True)
-            if len(pending[key]) == len(grid.lengths):
+            if len(pending[key]) == len(grid.lengths[key[0]]):
                 path = os.path.join(out, table_name(*key) + ".pkl")
                 write_table(assemble(*key, grid, pending.pop(key), command), path)
                 written.append(path)
@@ -411,26 +434,25 @@ def check(out, devices=tuple(DEVICES), processes=PROCESSES, temps=TEMPERATURES, 
     """Worst midpoint error of each table in out; rows of (table, offset, quantity, region, error, place)."""
     from andlay.sizing.lookup import load
 
+    chosen = selected(devices, processes, temps)
     kit_root()
     work = os.path.join(out, "work")
     tables = {}
     futures = {}
     rows = []
     with ProcessPoolExecutor(max_workers=jobs or usable_cores()) as pool:
-        for device in devices:
-            for process in processes:
-                for temp in temps:
-                    table = load(device, process, temp, out)
-                    tables[(device, process, temp)] = table
-                    axes = table.axes
-                    for offset, moved in OFFSETS.items():
-                        shifted = {name: (midpoints(axes[name]) if name in moved else axes[name])
-                                   for name in ("VGS", "VDS", "VSB")}
-                        for length in axes["L"]:
-                            folder = os.path.join(work, f"{run_name(device, process, temp, length)}_{offset}")
-                            job = Job(device, process, temp, float(length), tuple(shifted["VGS"]),
-                                      tuple(shifted["VDS"]), tuple(shifted["VSB"]), folder)
-                            futures[pool.submit(simulate, job)] = (job, offset)
+        for device, process, temp in chosen:
+            table = load(device, process, temp, out)
+            tables[(device, process, temp)] = table
+            axes = table.axes
+            for offset, moved in OFFSETS.items():
+                shifted = {name: (midpoints(axes[name]) if name in moved else axes[name])
+                           for name in ("VGS", "VDS", "VSB")}
+                for length in axes["L"]:
+                    folder = os.path.join(work, f"{run_name(device, process, temp, length)}_{offset}")
+                    job = Job(device, process, temp, float(length), tuple(shifted["VGS"]),
+                              tuple(shifted["VDS"]), tuple(shifted["VSB"]), folder)
+                    futures[pool.submit(simulate, job)] = (job, offset)
 
         found = {}
         for future in as_completed(list(futures)):
@@ -483,8 +505,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=usable_cores(), help="ngspice runs at once")
     parser.add_argument("--grid", choices=sorted(GRIDS), default="full")
     parser.add_argument("--devices", nargs="+", choices=sorted(DEVICES), default=list(DEVICES))
-    parser.add_argument("--processes", nargs="+", choices=PROCESSES, default=list(PROCESSES))
-    parser.add_argument("--temps", nargs="+", type=int, choices=TEMPERATURES, default=list(TEMPERATURES))
+    parser.add_argument("--processes", nargs="+", choices=PROCESSES, default=list(PROCESSES),
+                        help="keep the table corners of these processes")
+    parser.add_argument("--temps", nargs="+", type=int, choices=TEMPERATURES, default=list(TEMPERATURES),
+                        help="keep the table corners at these temperatures (C)")
     parser.add_argument("--check", action="store_true",
                         help="measure the interpolation error of the tables in --out at grid midpoints")
     arguments = parser.parse_args(argv)

@@ -14,8 +14,8 @@ The two commands below build everything from source and run every test.
 | `make`      | installs the Python package, then draws every layout and writes every netlist into build/ |
 | `make test` | runs `make`, the unit tests, then `signoff run` on each configuration, whole |
 
-`make` also builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid (18 tables,
-about 40 CPU minutes and 1.7 GB), and then evaluates the committed OTA sizes at the 14 corners
+`make` also builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into build/gmid (16 tables
+of the corners and lengths that the sizing reads, about 11 CPU minutes and 1.2 GB), and then evaluates the committed OTA sizes at the 14 corners
 of the specification (`make sizing-check`), which fails if a sizing target is missed.
 `make tables GMID_JOBS=2` builds the tables alone on two ngspice processes. `make sizing`
 searches the sizes again and rewrites cells/ota/sizes.spice and doc/sizing_corners.rst.
@@ -23,6 +23,10 @@ searches the sizes again and rewrites cells/ota/sizes.spice and doc/sizing_corne
 `make` also builds the ngspice model of the control logic (rtl/control.v) into build/rtl with
 ngspice's vlnggen, which the settle and modes benches load through d_cosim, and `make test`
 first runs the logic's own Icarus testbench (`make rtl-test`).
+
+`make mc` runs 200 more Monte Carlo samples of the mc bench at ss_1v08 with seed 2 through
+`signoff sim` (MC_SAMPLES, MC_SEED and MC_JOBS change them) and writes their histogram of gain
+and settling error to doc/mc_histogram.svg, naming its run.
 
 `make pictures` writes a PNG view of every built cell into build/pictures.
 
@@ -103,5 +107,8 @@ held to the schematic. `signoff sim signoff/ota.toml openloop --schematic --corn
 the openloop bench's figures at one corner. The netlist, the benches and their results at the
 14 corners are described in doc/ota.rst. The MDAC pair (cells/mdac_pair/mdac_pair.spice) runs
 under the control logic in the settle and modes benches (doc/settle_bench.rst,
-doc/modes_bench.rst), and the planted faults of the extra branch and of the phases are
+doc/modes_bench.rst). The cmfb bench starts the MDAC pair from zero and steps its input common
+mode (doc/cmfb_bench.rst), the noise bench refers the OTA's noise to its input in stage-1 mode
+(doc/noise_bench.rst), and the mc bench reads the gain and the stage-1 settling of one mismatch
+sample a run (doc/mc_bench.rst). The planted faults of the extra branch and of the phases are
 [[fault]] entries of signoff/ota.toml. The control logic is described in doc/control.rst.
