@@ -10,8 +10,11 @@ standin  output common mode of the CMFB stand-in against the clocked switched-ca
 * The switched-capacitor common mode is read at the two sampling instants of the last
 * 100 ns period after 2.5 us, 45 ns into the period for stage-1 mode and 95 ns for stage-2.
 *
-* Figures: cmsi1_mv and cmsi2_mv with the stand-in, cmsc1_mv and cmsc2_mv with the
-* switched-capacitor CMFB, and standin_mv, the larger distance of the two in one mode.
+* The deck writes both operating points and the clocked waveforms to standin.txt, and
+* python3 -m andlay.bench.standin prints cmsi1_mv and cmsi2_mv with the stand-in, cmsc1_mv
+* and cmsc2_mv with the switched-capacitor CMFB, and standin_mv, the larger distance of
+* the two in one mode. No figure is printed when the common mode still moves more than
+* 0.5 mV a period at the end.
 
 .param cl = 1.476p
 .param tramp = 200n
@@ -77,43 +80,29 @@ xdut inp1 inn1 inp2 inn2 outp outn mode1 mode1_b mode2 mode2_b phia phia_b phib 
 
 .control
 set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+shell rm -f standin.txt
 
 * stand-in, each mode
 op
-let si1 = 1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))
-set si1val = "$&si1"
+let standin1 = (v(outp) + v(outn)) / 2 - v(vcmo)
+print standin1 >> standin.txt
 alter vsel dc = 0
 op
-let si2 = 1000 * ((v(outp) + v(outn)) / 2 - v(vcmo))
-set si2val = "$&si2"
+let standin2 = (v(outp) + v(outn)) / 2 - v(vcmo)
+print standin2 >> standin.txt
 
 * switched-capacitor CMFB, clocked from zero
 alter rstandin = 1e15
 alter vclocked dc = 1
 tran 1n 2.5u 0 uic
 
-* uniform 1 ns grid, 100 points a period
+* uniform 1 ns grid, appended below the operating points
 linearize
-let period = 100
-let cycles = floor((length(time) - 1) / period)
-let first  = (cycles - 1) * period
-let cm     = (v(outp) + v(outn)) / 2 - v(vcmo)
-let sc1    = 1000 * cm[first + 45]
-let sc2    = 1000 * cm[first + 95]
-let drift  = 1000 * vecmax(abs(cm[first, first + period - 1] - cm[first - period, first - 1]))
-
-if drift gt 2
-  echo "error: the common mode still moves $&drift mV a period at the end, so the run is too short"
-else
-  let si1 = $si1val
-  let si2 = $si2val
-  let gap = max(abs(sc1 - si1), abs(sc2 - si2))
-  echo "cmsi1_mv = $&si1"
-  echo "cmsi2_mv = $&si2"
-  echo "cmsc1_mv = $&sc1"
-  echo "cmsc2_mv = $&sc2"
-  echo "standin_mv = $&gap"
-end
+wrdata standin.txt outp outn vcmo
 .endc
 
 .end

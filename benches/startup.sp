@@ -14,6 +14,11 @@ startup  power-up of the shared OTA from zero with its switched-capacitor CMFB c
 *
 * The supply current includes the 20 uA reference and leaves out the phase and mode
 * drivers.
+*
+* The deck writes the waveforms on a 1 ns grid to startup.txt, and python3 -m
+* andlay.bench.startup prints startup_ns, startup_cm_mv and the other figures. No figure
+* is printed when the OTA has not started or the common mode still moves more than
+* 0.5 mV a period at the end.
 
 .param cl    = 1.476p
 .param tramp = 200n
@@ -70,80 +75,15 @@ xdut inp1 inn1 inp2 inn2 outp outn mode1 mode1_b mode2 mode2_b phia phia_b phib 
 
 .control
 set num_threads=1
-let tstop = 2.5u
-let step  = 1n
-tran $&step $&tstop 0 uic
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+shell rm -f startup.txt
+tran 1n 2.5u 0 uic
 
-* uniform grid, whole periods of 100 ns
+* uniform 1 ns grid, written at full precision for the reader
 linearize
-let period = floor(100n / step + 0.5)
-let cycles = floor((length(time) - 1) / period)
-let first  = (cycles - 1) * period
-let final  = first + period - 1
-
-let cm   = (v(outp) + v(outn)) / 2 - v(vcmo)
-let vd   = v(outp) - v(outn)
-let isup = -i(vsupply)
-
-* last period; phia_e and phib_e fall at 45 and 95 ns
-let lastcm  = cm[first, final]
-let lastp   = v(outp)[first, final]
-let lastn   = v(outn)[first, final]
-let lastfb  = v(vcmfb)[first, final]
-let supply  = v(vdd)[final]
-let cmworst = 1000 * vecmax(abs(lastcm))
-let cm1     = 1000 * cm[first + floor(45n / step + 0.5)]
-let cm2     = 1000 * cm[first + floor(95n / step + 0.5)]
-let drift   = 1000 * vecmax(abs(lastcm - cm[first - period, final - period]))
-let current = 1e6 * mean(isup[first, final])
-let vdend   = floor(1e6 * vd[final] + 0.5) / 1000
-
-* The start-up time is measured against the last period, not against VCMO, because
-* the common mode moves with the mode in every period.
-let settled = 0
-let cycle   = cycles - 2
-while cycle ge 0
-  let start   = cycle * period
-  let outside = abs(cm[start, start + period - 1] - lastcm) gt 0.02
-  if vecmax(outside) gt 0
-    let point   = start + vecmax(outside * vector(period)) + 1
-    let settled = 1e9 * time[point]
-    break
-  end
-  let cycle = cycle - 1
-end
-
-* started: outputs and vcmfb off the rails, supply current drawn
-let lowest  = (vecmin(lastp) gt 0.15) * (vecmin(lastn) gt 0.15)
-let highest = (vecmax(lastp) lt supply - 0.15) * (vecmax(lastn) lt supply - 0.15)
-let control = (vecmin(lastfb) gt 0.1) * (vecmax(lastfb) lt supply - 0.1)
-let started = lowest * highest * control * (current gt 100)
-
-if started eq 0
-  let plo  = vecmin(lastp)
-  let phi  = vecmax(lastp)
-  let nlo  = vecmin(lastn)
-  let nhi  = vecmax(lastn)
-  let fblo = vecmin(lastfb)
-  let fbhi = vecmax(lastfb)
-  echo "error: the OTA did not start, outp $&plo to $&phi V, outn $&nlo to $&nhi V, vcmfb $&fblo to $&fbhi V, $&current uA"
-else
-  if drift gt 2
-    echo "error: the common mode still moves $&drift mV a period at the end, so the run is too short"
-  else
-    if settled le 0
-      echo "error: no start-up found in the common mode"
-    else
-      echo "startup_ns = $&settled"
-      echo "startup_cm_mv = $&cmworst"
-      echo "startup_cm1_mv = $&cm1"
-      echo "startup_cm2_mv = $&cm2"
-      echo "startup_drift_mv = $&drift"
-      echo "startup_vd_mv = $&vdend"
-      echo "startup_isup_ua = $&current"
-    end
-  end
-end
+wrdata startup.txt outp outn vcmo vcmfb vdd i(vsupply)
 .endc
 
 .end

@@ -17,7 +17,7 @@ it.
 Each run below was a fresh clone of main with an empty HOME, started as ``taskset -c 0,1 bash
 .ci/run`` on the session's machine. The run of 70857a8 had a copy of the shared folder beside the
 clone, as CI has, and the run of ab80489 had none, so its lock check had nothing to compare. The
-runs of abe0261, 0df2565, dc51672, 1ce1066 and b75848b also had the copy. The times are listed in the
+runs of abe0261, 0df2565, dc51672, 1ce1066, b75848b and e880ad3 also had the copy. The times are listed in the
 following table.
 
 ==========  ==============================================  ===========  ==========  =========
@@ -36,6 +36,9 @@ dc51672     the same with the loop and stand-in benches     25 and ota   30 min 
 b75848b     the same with the control logic, the MDAC       25, ota and  23 min 28 s 43 min 22 s
             pair, the settle and modes benches and the      mdac_pair
             phase-swap and extra-branch faults
+e880ad3     the same with the cmfb, noise and mc benches    25, ota and  26 min 37 s 49 min 53 s
+            (40 samples) and the gm/ID tables of the        mdac_pair
+            corners and lengths that the sizing reads
 ==========  ==============================================  ===========  ==========  =========
 
 2. Parts of the runs
@@ -96,7 +99,9 @@ In that run the settle deck took 16.3 to 18.8 s of wall time a corner, two at a 
 tables took 9 min 32 s against 21 min 14 s in the run of abe0261 with the same code, so
 most of that earlier time was the load of other jobs. The largest process held 4.9 GB.
 
-The cmfb, noise and mc benches are not in these runs. The plan gives the Monte Carlo run
-of 40 samples 20 CPU minutes, and one mc run took 14 to 22 s of wall time at ``ss_1v08``
-in ``signoff sim signoff/ota.toml mc --schematic --corner ss_1v08 --samples 2 -j 2``
-while the CI run above was going, so the 40 samples add about 5 minutes on 2 cores.
+The run of e880ad3 holds every bench of the specification table. The gm/ID tables (72
+ngspice runs) took about 5 min 6 s, the 837 unit tests 42 s, the OTA spec check 13 min 22 s
+and the OTA faults 5 min 37 s. Other simulation jobs ran on the other six cores
+beside it, among them ``make mc`` with five processes for its first eight minutes. The largest process
+held 3.5 GB. The cmfb bench takes about 32 s of CPU time a corner and the mc bench 10 to
+16 s a sample (``doc/cmfb_bench.rst``, ``doc/mc_bench.rst``).

@@ -256,7 +256,9 @@ the test or run that covers it, and the status says whether that test exists tod
        current ratio.
      - The transistor-level sink ratio at 14 corners and the cascode-current watch of the settle
        bench.
-     - Not yet (``andlay:ota_checks``)
+     - Covered now: own row ``sink_share``, least 1.2512 at ``ss_cold_hi`` in stage-2 mode
+       (openloop bench, ``doc/ota.rst``, section 2), met by 0.0012 on the nominal corners only;
+       the settle bench's cascode share is at least 0.355
    * - 20
      - The gain at the output extremes has a thin margin and the model reads it 1.7 to 3.1 dB high:
        79.5 dB in the probe at ss_hot_lo in stage 1. With each output at VCMO +- 0.25 V the model
@@ -478,9 +480,12 @@ the test or run that covers it, and the status says whether that test exists tod
        no test of that arithmetic (the larger of two gaps, the drift limit, a missing input), and
        the 2 mV drift limit lets about 3.5 mV of unsettled error into a 10 mV row.
      - Minor
-     - None yet; tests on a fixture deck, as the primitive benches have, go with the settle bench.
-     - Tests of the bench arithmetic.
-     - Not yet (``andlay:bench_tests``)
+     - Fixed: the decks write their waveforms, and the readers ``andlay.bench.startup`` and
+       ``andlay.bench.standin`` compute the figures. The drift limit is 0.5 mV a period, which
+       leaves at most 0.9 mV of the decay still to come.
+     - ``tests/test_startup.py`` and ``tests/test_standin.py``, and the same figures before and
+       after at ``ss_cold_lo``, ``ff_hot_hi`` and ``tt``.
+     - Covered now
    * - 39
      - The cancellation depends on the edge rate of mode1 and mode1_b, which the plan does not
        specify. With 3 kOhm in series with each mode line the stage-1 error read -0.060% at
@@ -584,3 +589,17 @@ the test or run that covers it, and the status says whether that test exists tod
      - None: the ratio stays at most 0.772 against 0.8.
      - The modes bench at 14 corners.
      - Covered now in ``signoff run signoff/ota.toml -j 6`` on the tree of commit 957ccda
+   * - 50
+     - ``d_cosim`` cannot step the control logic back when ngspice rejects a time step. From a
+       start with every node at zero the cmfb bench printed "XSPICE time is behind vtime" 28 to
+       73 times a run, and the logic gained 1 to 4 ticks before period 8 in 12 of 14 runs. A
+       reader that placed its windows by the planned ticks would then read the wrong instants.
+       Found while the cmfb bench was written.
+     - Moderate
+     - The cmfb reader finds every window from its measured edges, prints ``slip_ticks`` and
+       fails the run when the phase grid moves in the periods it reads. The settle and modes
+       benches start from an ideal state. The modes reader fails a window more than 0.5 ns off
+       its tick, and every window of its runs so far started on its tick. The settle deck
+       reads each instant at the first edge after its planned tick and checks no tick.
+     - ``tests/test_cmfb.py`` and ``tests/test_modes.py``; the cmfb bench at 14 corners.
+     - Covered now (``doc/cmfb_bench.rst``)

@@ -143,6 +143,15 @@ stage-1 mode, pair 1 and the extra branch in stage-2 mode). The clamp share is t
 times the booster's measured gain over the gm of the booster's input device, that is the
 clamp's share of the booster's output conductance.
 
+The same script prints sink_ratio, the least current of one side's folding sink
+(``XMsinka``, with ``XMsinkxa`` in stage-1 mode) over the current of the whole active tail
+(``XMtail``, with ``XMtailx`` in stage-1 mode), over both modes, both sides, the balanced
+point and both extremes, and sink_ratio1 and sink_ratio2 of each mode. A full-scale step
+steers the whole tail into one side, so the own row ``sink_share`` asks for at least 1.25.
+In ``signoff sim signoff/ota.toml openloop --schematic -j 2`` on the tree of commit e880ad3
+with this figure, the least is 1.2512 at ``ss_cold_hi`` in stage-2 mode (1.2910 in stage-1
+mode there), and 1.3291 at ``tt``.
+
 3. Openloop results
 ===================
 
@@ -347,8 +356,14 @@ from zero over 200 ns. Ideal phase and mode sources clock the switched-capacitor
 the control-logic timing, so the OTA alternates between stage-1 and stage-2 mode every
 50 ns. The inputs are held at VCMI, and each output carries 1.476 pF. No figure is printed
 when an output or vcmfb ends near a rail, when less than 100 uA is drawn, or when the common
-mode still moves more than 2 mV a period at 2.5 us. The start-up time is the time after which
-the output common mode stays within 20 mV of its waveform in the last period.
+mode still moves more than 0.5 mV a period at 2.5 us. The common mode decays by a factor of
+about 0.64 a period, so that limit leaves at most 0.9 mV still to come. The start-up time is
+the time after which the output common mode stays within 20 mV of its waveform in the last
+period. The deck writes its waveform to startup.txt, and ``python3 -m andlay.bench.startup``
+computes the figures, as ``python3 -m andlay.bench.standin`` does for the stand-in bench with
+the same drift limit. Both readers printed every figure of this section unchanged from the
+earlier arithmetic in the decks (``signoff sim signoff/ota.toml startup standin --schematic``
+on the tree of commit e880ad3, before and after).
 
 The first netlist started, but its output common mode moved with every mode change, by
 -100 and +91 mV at the two sampling instants at ``tt`` (design review case 32). Runs of

@@ -22,7 +22,13 @@ vref 0.4
 """
 
 
-def run(folder, gain="gain 95.1243\n", settle_text=SETTLE):
+# limit of the own common-mode row on mc.cm_mv, which signoff/ota.toml does not hold yet
+CM_MAX_MV = 20.0
+
+GAIN = "gain 95.1243\ncm 0.4127\n"
+
+
+def run(folder, gain=GAIN, settle_text=SETTLE):
     if gain is not None:
         (folder / "gain.txt").write_text(gain)
     if settle_text is not None:
@@ -32,7 +38,11 @@ def run(folder, gain="gain 95.1243\n", settle_text=SETTLE):
 
 def figures(gain_db, first, second):
     text = SETTLE.replace("-0.399957", f"{-0.39996 + first:.6f}").replace("0.399958", f"{0.399961 + second:.6f}")
-    return mc.figures(gain_db, settle.read(text, required=mc.REQUIRED))
+    return mc.figures(gain_db, settle.read(text, required=mc.REQUIRED), 0.4127)
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 # ------------------------------------------------------------------------------
@@ -41,10 +51,11 @@ def figures(gain_db, first, second):
 
 def test_good_sample_passes(tmp_path, capsys):
     assert run(tmp_path) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gain_db"]) == pytest.approx(95.1243)
-    assert float(printed["err_pct"]) == pytest.approx(0.000375, abs=1e-6)
-    assert printed["pass"] == "1"
+    values = printed(capsys)
+    assert float(values["gain_db"]) == pytest.approx(95.1243)
+    assert float(values["err_pct"]) == pytest.approx(0.000375, abs=1e-6)
+    assert values["pass"] == "1"
+    assert float(values["cm_mv"]) == pytest.approx(0.4127)
 
 
 @pytest.mark.parametrize("gain_db, passed", [(72.0, 1), (71.999, 0)])
@@ -66,13 +77,57 @@ def test_larger_error_is_taken_in_either_order():
 
 
 # ------------------------------------------------------------------------------
+# Output common mode of the hold state
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cm_mv, failing", [(20.0001, True), (19.9999, False), (-20.0001, True),
+                                            (-19.9999, False)])
+def test_common_mode_just_past_its_limit_is_printed(tmp_path, capsys, cm_mv, failing):
+    assert run(tmp_path, gain=f"gain 95.1243\ncm {cm_mv}\n") == 0
+    value = float(printed(capsys)["cm_mv"])
+    assert value == cm_mv
+    assert (abs(value) > CM_MAX_MV) is failing
+
+
+@pytest.mark.parametrize("gain", ["gain 95.1243\ncm -3.25\n", "cm -3.25\ngain 95.1243\n"])
+def test_common_mode_read_in_either_order(tmp_path, capsys, gain):
+    assert run(tmp_path, gain=gain) == 0
+    values = printed(capsys)
+    assert float(values["gain_db"]) == pytest.approx(95.1243)
+    assert float(values["cm_mv"]) == pytest.approx(-3.25)
+
+
+def test_common_mode_leaves_the_pass_rule_alone():
+    assert figures(90.0, 0.0, 0.0)["pass"] == 1
+    assert figures(71.0, 0.0, 0.0)["cm_mv"] == pytest.approx(0.4127)
+
+
+def test_deck_reads_the_common_mode_of_the_hold_state():
+    text = DECK.read_text()
+    hold = text.index("alter vhold dc = 1")
+    ac = text.index("ac dec 1 10 10", hold)
+    common = text.index('echo "cm $&cm" >> gain.txt', ac)
+    release = text.index("alter vhold dc = 0", hold)
+    assert text.index("option keepopinfo", hold) < ac
+    assert ac < text.index("setplot previous", ac) < common < release < text.index("tran ", release)
+
+
+# ------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("gain", [None, "", "gain\n", "gain abc\n", "gain 90\ngain 91\n", "loss 90\n",
-                                  "gain nan\n"])
+@pytest.mark.parametrize("gain", [None, "", "gain\n", "gain abc\ncm 0.4\n", "gain 90\ngain 91\ncm 0.4\n",
+                                  "loss 90\ncm 0.4\n", "gain nan\ncm 0.4\n"])
 def test_bad_gain_file_fails(tmp_path, gain):
     assert run(tmp_path, gain=gain) == 1
+
+
+@pytest.mark.parametrize("gain", ["gain 95.1\n", "gain 95.1\ncm\n", "gain 95.1\ncm abc\n", "gain 95.1\ncm nan\n",
+                                  "gain 95.1\ncm 0.4,-0.01\n", "gain 95.1\ncm 0.4\ncm 0.5\n",
+                                  "gain 95.1\ncm 0.4 mV\n"])
+def test_bad_common_mode_fails(tmp_path, capsys, gain):
+    assert run(tmp_path, gain=gain) == 1
+    assert "cm_mv" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("settle_text", [None, "", SETTLE.replace("vref 0.4\n", ""),

@@ -26,13 +26,21 @@ CLAMP_SHARE = ROWS["booster_clamp"]["max"]
 LOAD_X  = "xdut.xcore.xmloadxa"
 SINK_A  = "xdut.xcore.xmsinka"
 SINK_B  = "xdut.xcore.xmsinkb"
+SINK_XA = "xdut.xcore.xmsinkxa"
+TAIL    = "xdut.xcore.xmtail"
+TAIL_X  = "xdut.xcore.xmtailx"
 INPUT_1 = "xdut.xcore.xmp1a"
 KICK_N  = "xdut.xcore.xmkickn"
 KICK_P  = "xdut.xcore.xmkickp"
 
+# limit of the own row sink_share, which signoff/ota.toml does not hold yet
+SINK_RATIO = 1.25
+
 # figures of the fixture
 TT_MARGIN   = 79.12
 TT_MARGIN_X = 29.398
+TT_SINK1    = 1.372225
+TT_SINK2    = 1.329093
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +90,14 @@ def with_margin(lines, mode, target, name, margin_mv):
     return edit(lines, mode, target, name, "vds", vdss + margin_mv / 1e3)
 
 
+def with_ratio(lines, mode, target, side, ratio):
+    """Copy of lines with the first sink of one side set for a given sink over tail ratio."""
+    tail = sum(field(lines, mode, target, name, 2) for name in oppoint.TAILS[mode])
+    first, *others = oppoint.SINKS[mode][side]
+    rest = sum(field(lines, mode, target, name, 2) for name in others)
+    return edit(lines, mode, target, first, "ids", ratio * tail - rest)
+
+
 def with_share(lines, mode, booster, share):
     """Copy of lines with the clamp gm of one booster set for a given clamp share."""
     gain_db = next(float(line.split()[2 + oppoint.BOOSTERS.index(booster)]) for line in lines
@@ -129,6 +145,10 @@ def test_tt_figures(unheld_names):
     assert result["margin_x_device"] == "mode 1 +0.4 xdut.xcore.xmncasa"
     assert result["clamp_share"] == pytest.approx(0.00197, abs=5e-6)
     assert result["clamp_booster"] == "mode 1 xdut.xbpp"
+    assert result["sink_ratio1"] == pytest.approx(TT_SINK1, abs=1e-6)
+    assert result["sink_ratio2"] == pytest.approx(TT_SINK2, abs=1e-6)
+    assert result["sink_ratio"] == result["sink_ratio2"]
+    assert result["sink_device"] == f"mode 2 at -0.4 {SINK_B}"
 
 
 def test_table_rows(unheld_names):
@@ -195,6 +215,102 @@ def test_clamp_share_both_orders(tmp_path, lines, unheld_names, share_nn, share_
     result = evaluate(tmp_path, edited, unheld_names)
     assert result["clamp_share"] == pytest.approx(0.05, rel=1e-9)
     assert result["clamp_booster"] == f"mode 1 {booster}"
+
+
+# ------------------------------------------------------------------------------
+# Folding sink over tail
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mode, target, side", [(1, 0.0, 0), (2, 0.4, 1)])
+@pytest.mark.parametrize("ratio, failing", [(1.2499, True), (1.2501, False)])
+def test_sink_ratio_at_limit(tmp_path, lines, unheld_names, mode, target, side, ratio, failing):
+    result = evaluate(tmp_path, with_ratio(lines, mode, target, side, ratio), unheld_names)
+    sink = oppoint.SINKS[mode][side][0]
+    assert result["sink_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert result["sink_device"] == f"mode {mode} at {target:g} {sink}"
+    assert result[f"sink_ratio{mode}"] == pytest.approx(ratio, rel=1e-9)
+    assert (result["sink_ratio"] < SINK_RATIO) is failing
+
+
+@pytest.mark.parametrize("ratio_a, ratio_b, device", [(1.30, 1.32, SINK_A), (1.32, 1.30, SINK_B)])
+def test_sink_ratio_sides_both_orders(tmp_path, lines, unheld_names, ratio_a, ratio_b, device):
+    edited = with_ratio(lines, 1, 0.0, 0, ratio_a)
+    edited = with_ratio(edited, 1, 0.0, 1, ratio_b)
+    result = evaluate(tmp_path, edited, unheld_names)
+    assert result["sink_ratio1"] == pytest.approx(1.30, rel=1e-9)
+    assert result["sink_device1"] == f"mode 1 at 0 {device}"
+    assert result["sink_ratio2"] == pytest.approx(TT_SINK2, abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio_1, ratio_2, mode", [(1.26, 1.28, 1), (1.28, 1.26, 2)])
+def test_sink_ratio_modes_both_orders(tmp_path, lines, unheld_names, ratio_1, ratio_2, mode):
+    edited = with_ratio(lines, 1, 0.0, 0, ratio_1)
+    edited = with_ratio(edited, 2, 0.0, 0, ratio_2)
+    result = evaluate(tmp_path, edited, unheld_names)
+    assert result["sink_ratio"] == pytest.approx(1.26, rel=1e-9)
+    assert result["sink_device"] == f"mode {mode} at 0 {SINK_A}"
+    assert result["sink_ratio1"] == pytest.approx(ratio_1, rel=1e-9)
+    assert result["sink_ratio2"] == pytest.approx(ratio_2, rel=1e-9)
+
+
+@pytest.mark.parametrize("target", [0.4, -0.4])
+def test_sink_ratio_at_an_extreme(tmp_path, lines, unheld_names, target):
+    result = evaluate(tmp_path, with_ratio(lines, 2, target, 1, 1.1), unheld_names)
+    assert result["sink_ratio"] == pytest.approx(1.1, rel=1e-9)
+    assert result["sink_device"] == f"mode 2 at {target:g} {SINK_B}"
+
+
+def test_extra_tail_counts_in_stage1(tmp_path, lines, unheld_names):
+    tail = field(lines, 1, 0.0, TAIL, 2)
+    tail_x = field(lines, 1, 0.0, TAIL_X, 2)
+    sink = sum(field(lines, 1, 0.0, name, 2) for name in (SINK_A, SINK_XA))
+    result = evaluate(tmp_path, edit(lines, 1, 0.0, TAIL_X, "ids", 2 * tail_x), unheld_names)
+    assert result["sink_ratio1"] == pytest.approx(sink / (tail + 2 * tail_x), rel=1e-9)
+    assert result["sink_ratio1"] < 1.05
+
+
+def test_extra_sink_counts_in_stage1(tmp_path, lines, unheld_names):
+    sink = field(lines, 1, 0.0, SINK_A, 2)
+    tail = sum(field(lines, 1, 0.0, name, 2) for name in (TAIL, TAIL_X))
+    result = evaluate(tmp_path, edit(lines, 1, 0.0, SINK_XA, "ids", 0.0), unheld_names)
+    assert result["sink_ratio1"] == pytest.approx(sink / tail, rel=1e-9)
+    assert result["sink_device1"] == f"mode 1 at 0 {SINK_A}"
+
+
+def test_extra_devices_ignored_in_stage2(tmp_path, lines, unheld_names):
+    edited = lines
+    for target in oppoint.TARGETS:
+        edited = edit(edited, 2, target, TAIL_X, "ids", 1e-3)
+        edited = edit(edited, 2, target, SINK_XA, "ids", -1e-3)
+    result = evaluate(tmp_path, edited, unheld_names)
+    assert result["sink_ratio2"] == pytest.approx(TT_SINK2, abs=1e-6)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-4])
+def test_tail_without_current_fails(tmp_path, lines, unheld_names, current):
+    with pytest.raises(BenchError, match="mode 2: the active tail carries"):
+        evaluate(tmp_path, edit(lines, 2, 0.4, TAIL, "ids", current), unheld_names)
+
+
+@pytest.mark.parametrize("word, message", [("abc", "unreadable value 'abc'"), ("nan", "not finite")])
+def test_garbled_sink_current_fails(tmp_path, lines, word, message):
+    with pytest.raises(BenchError, match=message):
+        oppoint.read(write(tmp_path, edit(lines, 1, -0.4, SINK_XA, "ids", word)))
+
+
+def test_missing_sink_row_fails(tmp_path, lines):
+    edited = [line for line in lines if not line.startswith(f"device {SINK_XA} ")]
+    with pytest.raises(BenchError, match=rf"missing \['{SINK_XA}'\]"):
+        oppoint.read(write(tmp_path, edited))
+
+
+@pytest.mark.parametrize("name", [TAIL_X, SINK_XA])
+def test_sink_ratio_without_a_device_fails(name):
+    points, _ = oppoint.read(TT)
+    point = dict(points[(1, 0.0)], devices=dict(points[(1, 0.0)]["devices"]))
+    del point["devices"][name]
+    with pytest.raises(BenchError, match=f"mode 1: no current of {name}"):
+        oppoint.sink_ratios(point, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -429,6 +545,9 @@ def test_main_tt(tmp_path, lines, monkeypatch, capsys):
     assert "margin_mv = 79.12" in output
     assert "margin_x_mv = 29.40" in output
     assert "clamp_share = 0.00197" in output
+    assert "sink_ratio = 1.3291" in output
+    assert "sink_ratio1 = 1.3722" in output
+    assert "sink_ratio2 = 1.3291" in output
     assert not any(line.startswith("error") for line in output)
 
 

@@ -21,17 +21,19 @@ REQUIRED = ("ref1", "clk1", "window")
 
 
 def read_gain(text):
-    values = []
+    """The gain in dB and the output common mode less VCMO in mV, both of the hold state."""
+    values = {"gain": [], "cm": []}
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] != "gain":
+        if len(fields) != 2 or fields[0] not in values:
             raise BenchError(f"unread line in {GAIN_FILE}: {line!r}")
-        values.append(settle.number(fields[1], line))
-    if len(values) != 1:
-        raise BenchError(f"{GAIN_FILE} must hold one gain line, not {len(values)}")
-    return values[0]
+        values[fields[0]].append(settle.number(fields[1], line))
+    for name, found in values.items():
+        if len(found) != 1:
+            raise BenchError(f"{GAIN_FILE} must hold one {name} line, not {len(found)}")
+    return values["gain"][0], values["cm"][0]
 
 
 def stage1_error(data):
@@ -45,10 +47,10 @@ def stage1_error(data):
     return max(errors)
 
 
-def figures(gain_db, data):
+def figures(gain_db, data, cm_mv):
     error = stage1_error(data)
     passed = gain_db >= GAIN_MIN_DB and error <= ERROR_MAX_PCT
-    return {"gain_db": gain_db, "err_pct": error, "pass": 1 if passed else 0}
+    return {"gain_db": gain_db, "err_pct": error, "pass": 1 if passed else 0, "cm_mv": cm_mv}
 
 
 def main(argv=None):
@@ -63,9 +65,9 @@ def main(argv=None):
         for path in paths.values():
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
-        gain_db = read_gain(paths[GAIN_FILE].read_text())
+        gain_db, cm_mv = read_gain(paths[GAIN_FILE].read_text())
         data = settle.read(paths[SETTLE_FILE].read_text(), required=REQUIRED)
-        for name, value in figures(gain_db, data).items():
+        for name, value in figures(gain_db, data, cm_mv).items():
             print(f"{name} = {value:.6g}")
     except BenchError as error:
         print(f"mc: {error}", file=sys.stderr)

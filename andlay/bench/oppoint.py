@@ -1,5 +1,5 @@
 # ==============================================================================
-# oppoint.py  Saturation and clamp figures of the openloop bench
+# oppoint.py  Saturation, clamp and sink figures of the openloop bench
 # ==============================================================================
 
 import argparse
@@ -24,6 +24,13 @@ UNHELD_BLOCKS = ("xdut.xcmfb.",)
 CLAMPS = ("xmclamp",)
 IDLE = {1: ("xdut.xcore.xmp2",),
         2: ("xdut.xcore.xmp1", "xdut.xcore.xmtailx", "xdut.xcore.xmsinkx", "xdut.xcore.xmloadx")}
+
+# Each folding sink must carry the whole active tail, because a full-scale step steers all
+# of it into one side. The extra sinks and the extra tail only conduct in stage-1 mode.
+SINKS = {1: (("xdut.xcore.xmsinka", "xdut.xcore.xmsinkxa"), ("xdut.xcore.xmsinkb", "xdut.xcore.xmsinkxb")),
+         2: (("xdut.xcore.xmsinka",), ("xdut.xcore.xmsinkb",))}
+TAILS = {1: ("xdut.xcore.xmtail", "xdut.xcore.xmtailx"),
+         2: ("xdut.xcore.xmtail",)}
 
 
 class BenchError(Exception):
@@ -238,10 +245,27 @@ def clamp_shares(point, gains_db):
     return shares
 
 
+def sink_ratios(point, mode):
+    """{side's first sink: its current over the active tail current} of one point."""
+    try:
+        tail = sum(point["devices"][name][2] for name in TAILS[mode])
+        sinks = {devices[0]: sum(point["devices"][name][2] for name in devices) for devices in SINKS[mode]}
+    except KeyError as error:
+        raise BenchError(f"mode {mode}: no current of {error.args[0]} in the device table") from None
+    if tail <= 0:
+        raise BenchError(f"mode {mode}: the active tail carries {tail:g} A")
+    return {name: current / tail for name, current in sinks.items()}
+
+
 def figures(points, boosters, unheld_names):
-    """margin_mv, margin_device, clamp_share, and the least margin at the extremes."""
+    """margin_mv, margin_device, clamp_share, the least margin at the extremes, and the
+    least sink ratio over both modes and every target, in all and of each mode."""
     balanced, extreme, shares = {}, {}, {}
+    ratios = {1: {}, 2: {}}
     for mode in (1, 2):
+        for target in TARGETS:
+            for name, value in sink_ratios(points[(mode, target)], mode).items():
+                ratios[mode][f"mode {mode} at {target:g} {name}"] = value
         for name, value in margins(points[(mode, 0.0)], mode, unheld_names).items():
             balanced[f"mode {mode} {name}"] = value
         for target in TARGETS[1:]:
@@ -252,8 +276,12 @@ def figures(points, boosters, unheld_names):
     margin, device = least(balanced)
     margin_x, device_x = least(extreme)
     share, booster = max((value, name) for name, value in shares.items())
+    ratio1, sink1 = least(ratios[1])
+    ratio2, sink2 = least(ratios[2])
+    ratio, sink = min((ratio1, sink1), (ratio2, sink2))
     return {"margin_mv": margin, "margin_device": device, "margin_x_mv": margin_x, "margin_x_device": device_x,
-            "clamp_share": share, "clamp_booster": booster}
+            "clamp_share": share, "clamp_booster": booster, "sink_ratio": ratio, "sink_device": sink,
+            "sink_ratio1": ratio1, "sink_device1": sink1, "sink_ratio2": ratio2, "sink_device2": sink2}
 
 
 def table(points, unheld_names, mode):
@@ -273,7 +301,7 @@ def table(points, unheld_names, mode):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="saturation and clamp figures of the openloop bench")
+    parser = argparse.ArgumentParser(description="saturation, clamp and sink figures of the openloop bench")
     parser.add_argument("--update", metavar="DECK", help="rewrite the device table of a deck")
     parser.add_argument("--table", metavar="OPPOINT", help="print each device's margin of an oppoint.txt")
     parser.add_argument("--netlist", default=str(NETLIST))
@@ -304,6 +332,10 @@ def main(argv=None):
     print(f"* least margin at the extremes: {result['margin_x_device']}")
     print(f"clamp_share = {result['clamp_share']:.5f}")
     print(f"* largest clamp share: {result['clamp_booster']}")
+    print(f"sink_ratio = {result['sink_ratio']:.4f}")
+    print(f"* least sink over tail: {result['sink_device']}")
+    print(f"sink_ratio1 = {result['sink_ratio1']:.4f}")
+    print(f"sink_ratio2 = {result['sink_ratio2']:.4f}")
     return 0
 
 
