@@ -598,8 +598,9 @@ the test or run that covers it, and the status says whether that test exists tod
      - Moderate
      - The cmfb reader finds every window from its measured edges, prints ``slip_ticks`` and
        fails the run when the phase grid moves in the periods it reads. The settle and modes
-       benches start from an ideal state. The modes reader fails a window more than 0.5 ns off
-       its tick, and every window of its runs so far started on its tick. The settle deck
-       reads each instant at the first edge after its planned tick and checks no tick.
-     - ``tests/test_cmfb.py`` and ``tests/test_modes.py``; the cmfb bench at 14 corners.
+       benches start from an ideal state. Their readers and that of the mc bench fail a window
+       that opens more than 0.5 ns off its planned tick, and every window of their runs so
+       far opened on its tick.
+     - ``tests/test_cmfb.py``, ``tests/test_modes.py``, ``tests/test_settle.py`` and
+       ``tests/test_mc.py``; the cmfb bench at 14 corners.
      - Covered now (``doc/cmfb_bench.rst``)

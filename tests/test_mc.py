@@ -132,7 +132,9 @@ def test_bad_common_mode_fails(tmp_path, capsys, gain):
 
 @pytest.mark.parametrize("settle_text", [None, "", SETTLE.replace("vref 0.4\n", ""),
                                          SETTLE.replace("ref1 r2", "ref1 r9"),
-                                         SETTLE + "clk1 p2\n"])
+                                         SETTLE + "clk1 p2\n",
+                                         SETTLE.replace("window p3 3.1252E-07", "window p3 3.1502E-07"),
+                                         SETTLE.replace("window p3", "window p5")])
 def test_bad_settle_file_fails(tmp_path, settle_text):
     assert run(tmp_path, settle_text=settle_text) == 1
 

@@ -266,3 +266,26 @@ def test_update_needs_both_markers(tmp_path):
     copy.write_text(DECK.read_text().replace(settle.END, "* end"))
     with pytest.raises(BenchError, match="must hold one"):
         settle.update(copy)
+
+
+@pytest.mark.parametrize("start_ns, rise, fails", [
+    (212.99, "a_rise", False), (213.01, "a_rise", True), (212.01, "a_rise", False), (211.99, "a_rise", True),
+    (262.5, "b_rise", False), (265.0, "b_rise", True)])
+def test_window_off_its_tick_fails(start_ns, rise, fails):
+    if fails:
+        with pytest.raises(BenchError, match="slipped"):
+            settle.check_window("p2", start_ns * 1e-9, rise)
+    else:
+        settle.check_window("p2", start_ns * 1e-9, rise)
+
+
+@pytest.mark.parametrize("name", ["p0", "p9", "px", "q"])
+def test_window_of_no_clocked_period_fails(name):
+    with pytest.raises(BenchError, match="names no clocked period"):
+        settle.check_window(name, 212.5e-9, "a_rise")
+
+
+def test_slipped_window_fails_the_settling_time():
+    text = GOOD.replace("window p3 3.125e-7", "window p3 3.150e-7")
+    with pytest.raises(BenchError, match="slipped"):
+        settle.settling(settle.read(text), WAVE)

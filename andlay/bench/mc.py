@@ -40,7 +40,10 @@ def stage1_error(data):
     """Larger stage-1 settling error of the clocked steps, in % of full scale."""
     scale = 100.0 / (2 * data["vref"])
     errors = []
-    for _, ref, out in data["clk1"]:
+    for name, ref, out in data["clk1"]:
+        if name not in data["window"]:
+            raise BenchError(f"no window for the stage-1 sample {name}")
+        settle.check_window(name, data["window"][name][0], "a_rise")
         if ref not in data["ref1"]:
             raise BenchError(f"stage-1 sample names the missing reference {ref}")
         errors.append(abs(out - data["ref1"][ref][2]) * scale)

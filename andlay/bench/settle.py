@@ -28,6 +28,7 @@ CLOCKED_STEP_NS = 2             # largest time step of the clocked run
 REFERENCE_STEP_NS = 5           # and of the reference run
 WAVE = "settle_wave.txt"
 BAND = 0.001                    # settling band, a share of the full-scale step
+WINDOW_SLACK_NS = 0.5           # a window's measured opening against its planned tick
 
 CASCODES = ("xmncasa", "xmncasb", "xmpcasa", "xmpcasb")
 CORE = "xdut.xota.xcore"
@@ -453,6 +454,18 @@ def settling_time(wave, start, sample, final, band):
     return (entered - start) * 1e9
 
 
+def check_window(name, start, rise):
+    """A window that opens off its planned tick means the logic slipped against the plan."""
+    index = int(name[1:]) if name[1:].isdigit() else None
+    first, _ = starts(CLOCKED)
+    if index is None or not 0 < index < len(CLOCKED):
+        raise BenchError(f"window {name} names no clocked period")
+    planned = ns(edges(CLOCKED[index], first[index])[rise]) * 1e-9
+    if abs(start - planned) > WINDOW_SLACK_NS * 1e-9:
+        raise BenchError(f"window {name} opens at {start * 1e9:.3f} ns, not at its tick at "
+                         f"{planned * 1e9:.3f} ns, so the logic has slipped")
+
+
 def settling(data, wave):
     """Worst settling time of each stage in the clocked run, in ns."""
     band = BAND * 2 * data["vref"]
@@ -461,6 +474,7 @@ def settling(data, wave):
         if name not in data["window"]:
             raise BenchError(f"no window for the stage-1 sample {name}")
         start, sample = data["window"][name]
+        check_window(name, start, "a_rise")
         final = data["ref1"][ref][2] if ref in data["ref1"] else None
         if final is None:
             raise BenchError(f"stage-1 sample names the missing reference {ref}")
@@ -469,6 +483,7 @@ def settling(data, wave):
         if name not in data["window"]:
             raise BenchError(f"no window for the stage-2 sample {name}")
         start, sample = data["window"][name]
+        check_window(name, start, "b_rise")
         ref_held, _, ref_out = data["ref2"][ref]
         final = ref_out + FULL_GAIN * (held - ref_held)
         times[2].append(settling_time(wave, start, sample, final, band))
