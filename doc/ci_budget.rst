@@ -20,26 +20,26 @@ clone, as CI has, and the run of ab80489 had none, so its lock check had nothing
 runs of abe0261, 0df2565, dc51672, 1ce1066, b75848b and e880ad3 also had the copy. The times are listed in the
 following table.
 
-==========  ==============================================  ===========  ==========  =========
-Commit      Contents                                        Cells        Wall time   CPU time
-==========  ==============================================  ===========  ==========  =========
-ab80489     mos row, rings, pair, mirror, gate, arrays      22           2 min 37 s  3 min 43 s
-70857a8     the same, with the bench arithmetic tests       22           2 min 43 s  3 min 44 s
-abe0261     the same with three more gates, gm/ID tables,   25           25 min 40 s 48 min 23 s
+==========  ==============================================  ===========  ===========  ===========
+Commit      Contents                                        Cells        Wall time    CPU time
+==========  ==============================================  ===========  ===========  ===========
+ab80489     mos row, rings, pair, mirror, gate, arrays      22           2 min 37 s   3 min 43 s
+70857a8     the same, with the bench arithmetic tests       22           2 min 43 s   3 min 44 s
+abe0261     the same with three more gates, gm/ID tables,   25           25 min 40 s  48 min 23 s
             OTA sizing check
-0df2565     the same with the OTA configuration (openloop   25 and ota   24 min 58 s 46 min 44 s
+0df2565     the same with the OTA configuration (openloop   25 and ota   24 min 58 s  46 min 44 s
             and start-up benches on the schematic)
-dc51672     the same with the loop and stand-in benches     25 and ota   30 min 50 s 58 min 9 s
+dc51672     the same with the loop and stand-in benches     25 and ota   30 min 50 s  58 min 9 s
             and the resized CMFB
-1ce1066     the same with the sizing tests of the CMFB      25 and ota   28 min 9 s  52 min 54 s
+1ce1066     the same with the sizing tests of the CMFB      25 and ota   28 min 9 s   52 min 54 s
             keys and the review's documents
-b75848b     the same with the control logic, the MDAC       25, ota and  23 min 28 s 43 min 22 s
+b75848b     the same with the control logic, the MDAC       25, ota and  23 min 28 s  43 min 22 s
             pair, the settle and modes benches and the      mdac_pair
             phase-swap and extra-branch faults
-e880ad3     the same with the cmfb, noise and mc benches    25, ota and  26 min 37 s 49 min 53 s
+e880ad3     the same with the cmfb, noise and mc benches    25, ota and  26 min 37 s  49 min 53 s
             (40 samples) and the gm/ID tables of the        mdac_pair
             corners and lengths that the sizing reads
-==========  ==============================================  ===========  ==========  =========
+==========  ==============================================  ===========  ===========  ===========
 
 2. Parts of the runs
 ====================

@@ -153,7 +153,7 @@ ss_hot_hi   114.9  103.9  48.9     102.8  43.1   50.6    13.96    11.18  8.55   
 ff_cold_lo  98.2   91.4   35.7     87.1   52.0   62.2    10.38    8.58   6.65   100.6
 ff_cold_hi  98.9   92.3   35.5     88.3   56.9   66.5    10.00    8.21   6.37   101.4
 ff_hot_lo   125.6  116.1  47.7     112.6  40.2   47.8    14.89    12.02  9.15   128.7
-ff_hot_hi   126.8  117.5  47.6     114.2  43.5   50.7    14.44    11.62  8.87   129.9
+ff_hot_hi   126.7  117.5  47.6     114.2  43.5   50.7    14.44    11.62  8.87   129.9
 ss_1v08     104.3  94.9   43.3     92.5   45.4   54.0    12.35    10.05  7.74   106.9
 ==========  =====  =====  =======  =====  =====  ======  =======  =====  =====  =====
 
