@@ -17,7 +17,7 @@ it.
 Each run below was a fresh clone of main with an empty HOME, started as ``taskset -c 0,1 bash
 .ci/run`` on the session's machine. The run of 70857a8 had a copy of the shared folder beside the
 clone, as CI has, and the run of ab80489 had none, so its lock check had nothing to compare. The
-runs of abe0261, 0df2565, dc51672, 1ce1066, b75848b and e880ad3 also had the copy. The times are listed in the
+runs of abe0261, 0df2565, dc51672, 1ce1066, b75848b, e880ad3 and 853cbc0 also had the copy. The times are listed in the
 following table.
 
 ==========  ==============================================  ===========  ===========  ===========
@@ -39,6 +39,10 @@ b75848b     the same with the control logic, the MDAC       25, ota and  23 min 
 e880ad3     the same with the cmfb, noise and mc benches    25, ota and  26 min 37 s  49 min 53 s
             (40 samples) and the gm/ID tables of the        mdac_pair
             corners and lengths that the sizing reads
+853cbc0     the same with the start-up and stand-in         25, ota and  31 min 13 s  58 min 22 s
+            readers, the sink-share and common-mode rows    mdac_pair
+            and the window checks of the settle and mc
+            readers
 ==========  ==============================================  ===========  ===========  ===========
 
 2. Parts of the runs
@@ -105,3 +109,9 @@ and the OTA faults 5 min 37 s. Other simulation jobs ran on the other six cores
 beside it, among them ``make mc`` with five processes for its first eight minutes. The largest process
 held 3.5 GB. The cmfb bench takes about 32 s of CPU time a corner and the mc bench 10 to
 16 s a sample (``doc/cmfb_bench.rst``, ``doc/mc_bench.rst``).
+
+The run of 853cbc0 took 15 min 12 s for the OTA spec check, which now holds the start-up
+and stand-in readers and the three new own rows, and 7 min for the OTA faults. It ran on
+cores 2 and 3 while a CI run of f162e5d held cores 0 and 1 for all but its last minute, and
+that run took 30 min 42 s. The whole run stays inside the 60 minutes with about 29 minutes
+to spare.
