@@ -112,6 +112,6 @@ held 3.5 GB. The cmfb bench takes about 32 s of CPU time a corner and the mc ben
 
 The run of 853cbc0 took 15 min 12 s for the OTA spec check, which now holds the start-up
 and stand-in readers and the three new own rows, and 7 min for the OTA faults. It ran on
-cores 2 and 3 while a CI run of f162e5d held cores 0 and 1 for all but its last minute, and
+cores 2 and 3 while a CI run of f162e5d held cores 0 and 1 for its first 15 minutes, and
 that run took 30 min 42 s. The whole run stays inside the 60 minutes with about 29 minutes
 to spare.
