@@ -30,8 +30,8 @@ The summing nodes reach VCMI through 1 GH inductors. They hold the gates at VCMI
 whatever the gate leakage, and they are open above a few hertz, so the capacitors alone set
 the noise gain from 1 kHz up. A 1 TOhm resistor let the gate leakage of the pair move the
 summing nodes to 0.80 V in a first version of the deck. With the loop bench's 100 MOhm, in a
-copy of the ``tt`` deck run by hand (not kept), the noise gain at 1 kHz read 7.57 instead of
-4.10, and the reader failed the run.
+copy of the ``tt`` deck run with plain ngspice outside the sign-off (not kept), the noise
+gain at 1 kHz read 7.57 instead of 4.10, and the reader failed the run.
 
 The deck writes three files, which ``python3 -m andlay.bench.noise`` reads to print the
 figures. They are listed in the following table.

@@ -3,14 +3,14 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 from andlay.bench.modes import STEP, level
 from andlay.bench.settle import (CLOCKED_STEP_NS, INPUT_EDGE_NS, NORMAL, SAMPLE_LEAD_NS, TICK_NS,
-                                 BenchError, edges, ns, pwl, steps)
+                                 BenchError, edges, ns, pwl, replace_blocks, steps)
+from andlay.bench.settle import number as settle_number
 
 BEGIN = "* begin cmfb sequence"
 END = "* end cmfb sequence"
@@ -103,15 +103,7 @@ def measures(periods=PERIODS, step_period=STEP_PERIOD):
 
 
 def update(deck):
-    path = Path(deck)
-    text = path.read_text()
-    for begin, end, block in ((BEGIN, END, sequence()), (CONTROL_BEGIN, CONTROL_END, measures())):
-        if text.count(begin) != 1 or text.count(end) != 1:
-            raise BenchError(f"{deck} must hold one '{begin}' and one '{end}' line")
-        head, rest = text.split(begin, 1)
-        _, tail = rest.split(end, 1)
-        text = head + block + tail
-    path.write_text(text)
+    replace_blocks(Path(deck), ((BEGIN, END, sequence()), (CONTROL_BEGIN, CONTROL_END, measures())))
 
 
 # ------------------------------------------------------------------------------
@@ -119,13 +111,7 @@ def update(deck):
 # ------------------------------------------------------------------------------
 
 def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"not a number in {RESULT}: {line!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"not a finite number in {RESULT}: {line!r}")
-    return value
+    return settle_number(text, line, RESULT)
 
 
 def read(text):

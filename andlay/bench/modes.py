@@ -3,13 +3,13 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 from andlay.bench.settle import (CLOCKED_STEP_NS, EDGE_NS, NORMAL, SWITCH_IN_TICK, TICK_NS,
-                                 BenchError, Period, edges, ns, pwl, starts, steps)
+                                 BenchError, Period, edges, ns, pwl, replace_blocks, starts, steps)
+from andlay.bench.settle import number as settle_number
 
 BEGIN = "* begin modes sequence"
 END = "* end modes sequence"
@@ -94,15 +94,7 @@ def measures(count=PERIODS, step=STEP):
 
 
 def update(deck):
-    path = Path(deck)
-    text = path.read_text()
-    for begin, end, block in ((BEGIN, END, sequence()), (CONTROL_BEGIN, CONTROL_END, measures())):
-        if text.count(begin) != 1 or text.count(end) != 1:
-            raise BenchError(f"{deck} must hold one '{begin}' and one '{end}' line")
-        head, rest = text.split(begin, 1)
-        _, tail = rest.split(end, 1)
-        text = head + block + tail
-    path.write_text(text)
+    replace_blocks(Path(deck), ((BEGIN, END, sequence()), (CONTROL_BEGIN, CONTROL_END, measures())))
 
 
 # ------------------------------------------------------------------------------
@@ -110,13 +102,7 @@ def update(deck):
 # ------------------------------------------------------------------------------
 
 def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"not a number in {RESULT}: {line!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"not a finite number in {RESULT}: {line!r}")
-    return value
+    return settle_number(text, line, RESULT)
 
 
 def read(text):

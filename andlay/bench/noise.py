@@ -8,7 +8,8 @@ import os
 import sys
 from pathlib import Path
 
-from andlay.bench.settle import FULL_GAIN
+from andlay.bench.settle import FULL_GAIN, BenchError
+from andlay.bench.settle import number as settle_number
 
 GAIN = "gain.txt"
 NOISE = "noise.txt"
@@ -37,22 +38,12 @@ GROUPS = (
 HAND_GROUPS = ("pair", "sink", "load")
 
 
-class BenchError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"not a number in {where}: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"not a finite number in {where}: {text!r}")
-    return value
+    return settle_number(text, text, where)
 
 
 def table(text, name):

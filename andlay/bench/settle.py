@@ -331,13 +331,18 @@ def update(deck):
     plan = PLANS.get(path.stem)
     if plan is None:
         raise BenchError(f"no sequence is planned for a deck named {path.name}; known: {', '.join(PLANS)}")
-    text = path.read_text()
     arguments = (plan.clocked, plan.reference, plan.stage1, plan.stage2)
     blocks = ((BEGIN, END, sequence(*arguments, deck=plan.deck)),
               (CONTROL_BEGIN, CONTROL_END, measures(*arguments, deck=plan.deck, core=plan.core)))
+    replace_blocks(path, blocks)
+
+
+def replace_blocks(path, blocks):
+    """Rewrite the generated blocks of a deck, each between its one begin and one end line."""
+    text = path.read_text()
     for begin, end, block in blocks:
         if text.count(begin) != 1 or text.count(end) != 1:
-            raise BenchError(f"{deck} must hold one '{begin}' and one '{end}' line")
+            raise BenchError(f"{path} must hold one '{begin}' and one '{end}' line")
         head, rest = text.split(begin, 1)
         _, tail = rest.split(end, 1)
         text = head + block + tail
@@ -348,13 +353,13 @@ def update(deck):
 # Figures
 # ------------------------------------------------------------------------------
 
-def number(text, line):
+def number(text, line, source="settle.txt"):
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"not a number in settle.txt: {line!r}") from None
+        raise BenchError(f"not a number in {source}: {line!r}") from None
     if not math.isfinite(value):
-        raise BenchError(f"not a finite number in settle.txt: {line!r}")
+        raise BenchError(f"not a finite number in {source}: {line!r}")
     return value
 
 

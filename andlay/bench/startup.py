@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from andlay.bench.settle import BenchError
+from andlay.bench.settle import number as settle_number
 
 RESULT = "startup.txt"
 COLUMNS = ("time", "outp", "outn", "vcmo", "vcmfb", "vdd", "i(vsupply)")
@@ -34,13 +35,7 @@ DRIFT_MV = 0.5
 # ------------------------------------------------------------------------------
 
 def number(text, line, source):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"not a number in {source}: {line!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"not a finite number in {source}: {line!r}")
-    return value
+    return settle_number(text, line, source)
 
 
 def read_table(lines, columns, source):
