@@ -193,7 +193,8 @@ the test or run that covers it, and the status says whether that test exists tod
        drain, gate and source are one net. A schematic without the dummies fails LVS.
      - Moderate
      - Every ``netlist()`` lists its end dummies as instances, tied as drawn, so LVS also proves
-       how each dummy is tied. The dummies stay in the simulated netlists, as they do in silicon.
+       how each dummy is tied. The dummies stay in the primitives' netlists, as they do in
+       silicon. The MDAC pair schematic leaves the gates' dummies out (case 51).
      - LVS of every grid cell in ``signoff/primitives.toml``.
      - Covered now
    * - 15
@@ -604,3 +605,11 @@ the test or run that covers it, and the status says whether that test exists tod
      - ``tests/test_cmfb.py``, ``tests/test_modes.py``, ``tests/test_settle.py`` and
        ``tests/test_mc.py``; the cmfb bench at 14 corners.
      - Covered now (``doc/cmfb_bench.rst``)
+   * - 51
+     - Built from the extracted gates and arrays of release 0.1, stage 1 misses
+       ``settling_stage1`` at the hot low-supply corners (run outside the project). The
+       schematic's gates lack their end dummies.
+     - Serious
+     - None yet (``andlay:mdac_pair``).
+     - The settle bench after extraction.
+     - Open

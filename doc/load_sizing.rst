@@ -33,6 +33,10 @@ array wiring                   the bottom-plate wiring of the capacitor arrays t
 OTA output                     the cascode drains and the CMFB capacitors, from the sizing
 =============================  ==============================================================
 
+Cother leaves out the off DAC gates of the next stage, whose bottom plates follow the output
+through the sampling gates. In stage 1 these are the nine stage-2 DAC gates of each side
+(design review case 51).
+
 The comparators are a later release, so their input device is an assumption of this
 release and is stated in ``cells/ota/load.toml``. The wiring figures come from the
 extracted netlists of the ``signoff run signoff/primitives.toml`` at commit 9fe619f, reduced
@@ -43,7 +47,9 @@ stage-2 array, because its units have half the plate area.
 
 The gates are the cells of ``tests/cases/tgate.toml`` chosen in ``doc/switch_bench.rst``.
 The stage-2 sampling gate (``tgate_lv_w70_r1p242_l0p13_fn7_fp9``) stands for the four unit
-gates of one side, whose widths add up to it. The stage-1 feedback gate
+gates of one side, whose widths add up to it. Each gate is measured on the primitive's own
+netlist with its end dummies, so this one gate brings the dummies of one gate and not of
+four. The stage-1 feedback gate
 (``tgate_lv_w30_r1p75_l0p13_fn3_fp7``) also stands for the stage-3 sampling gates, which
 charge the same 250 fF. The stage-2 feedback gate charges Cf,2 = 125 fF and is the smaller
 ``tgate_lv_w20_r1p75_l0p13_fn2_fp5``, which measured 2819 Ohm at ``ss_cold_lo`` on its
@@ -142,17 +148,18 @@ The unit stays at 125 fF. The reasons follow.
 - **Noise.** Stage 1 samples on Cs + Cf = 1 pF a side, or 91 uV rms differential of kT/C
   at 27 C and 99 uV at 85 C, against 113 uV of quantisation noise for 11 bits over 0.8 V. A
   133 fF unit lowers this to 88 uV.
-- **Matching.** A draw of 100 mismatch samples on the extracted stage-1 array gave a sigma
-  of 535 ppm for Cs over 3 Cf and 0.113% for one unit against the array mean (the
-  systematic error is 13 ppm). Each stage-1 DAC unit and Cf are two units, so the error of
-  one DAC step against Cf has a sigma of about 0.113%. At each of the six decision levels
-  the residue jumps by VREF, or 256 least significant bits of the 9-bit back end, which are
-  11-bit bits at the input. An 11-bit converter with its differential non-linearity within
-  half a bit needs that error below 0.2%, or 1.77 sigma with this array: about 92% of
-  levels, and about 62% of converters for all six. Meeting half a bit at three sigma by
-  matching alone needs a sigma of 0.065%, or units of about 380 fF, which would triple the
-  load and the current. A 133 fF unit changes the sigma by 3% and leaves this conclusion as
-  it is.
+- **Matching.** The cap bench gives a sigma of Cs over 3 Cf on the extracted stage-1 array
+  at ``tt`` of 842 ppm (side p) and 965 ppm (side n) over 30 mismatch samples, and 915 and
+  956 ppm over 300, near the 0.090% that the kit's unit figure gives. The systematic error
+  is at most 13.2 ppm. Each stage-1 DAC unit and Cf are two units, so by the same unit figure
+  the error of one DAC step against Cf has a sigma of 0.110%. At each of the six decision
+  levels the residue jumps by VREF, or 256 least significant bits of the 9-bit back end,
+  which are 11-bit bits at the input. An 11-bit converter with its differential
+  non-linearity within half a bit needs that error below 0.2%, or 1.82 sigma with this
+  array: about 93% of levels, and about 65% of converters for all six. Meeting half a bit
+  at three sigma by matching alone needs a sigma of 0.067%, or units of about 340 fF, which
+  would nearly triple the load and the current. A 133 fF unit changes the sigma by 3% and
+  leaves this conclusion as it is.
 - **Load.** The units are a small part of the load (section 2), and a 133 fF unit adds 6%
   to the capacitors and about 3% to the stage current.
 
@@ -168,6 +175,6 @@ cells/ota/sizes.spice --doc doc/sizing_corners.rst`` at the commit of this note
 (``build/sizing/report.json``), and the probe's slope from the probe run named in
 ``doc/sizing.rst``, section 8. The wiring figures
 come from the extracted netlists of ``signoff run signoff/primitives.toml`` at commit 9fe619f.
-The mismatch figures of section 5 come from a draw of 100 samples with another seed on the
-extracted stage-1 array of release 0.1, recorded by an earlier session in the issue that
-asked for this study; the draw was not repeated here.
+The mismatch figures of section 5 are those of the cap bench on the arrays of release 0.1
+(``signoff sim`` runs of ``benches/cap.sp`` at ``tt``, ``doc/cap_bench.rst`` section 4), and
+the expected sigmas follow its section 5.

@@ -458,10 +458,13 @@ The items below are open after this release of the netlist, each with its row in
   period in the start-up bench (section 7, design review case 32), above the 20 mV of the
   stretch row ``startup_cm``.
 - The charge-cancelling devices of section 1.1 (case 33) are proven by the settle bench,
-  which clocks the modes with full-scale steps. Stage 1 meets ``settling_stage1`` at every
-  corner, at most 0.024% at ``ff_hot_lo``, in ``signoff run signoff/ota.toml -j 6`` on the
-  tree of commit 957ccda (``doc/settle_bench.rst``, section 4). The settling, gain-error
-  and current rows stay open until the MDAC pair is drawn.
+  which clocks the modes with full-scale steps. On the schematic, stage 1 meets
+  ``settling_stage1`` at every corner, at most 0.024% at ``ff_hot_lo``, in ``signoff run
+  signoff/ota.toml -j 6`` on the tree of commit 957ccda (``doc/settle_bench.rst``, section
+  4). With the extracted switch cells and capacitor arrays of release 0.1 in place of the
+  schematic's gates and units, stage 1 fails the row at ``tt_hot_lo``, ``ss_hot_lo`` and
+  ``ff_hot_lo`` (design review case 51). The settling, gain-error and current rows stay
+  open until the MDAC pair is drawn.
 - The stand-in gap is held at ``tt`` only and reads 18 to 21 mV at ``ff_hot_lo`` and
   ``ss_cold_hi`` (case 34).
 - The openloop and loop benches use the stage load at ``tt`` at every corner. The sizing
