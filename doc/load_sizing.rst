@@ -176,5 +176,6 @@ cells/ota/sizes.spice --doc doc/sizing_corners.rst`` at the commit of this note
 ``doc/sizing.rst``, section 8. The wiring figures
 come from the extracted netlists of ``signoff run signoff/primitives.toml`` at commit 9fe619f.
 The mismatch figures of section 5 are those of the cap bench on the arrays of release 0.1
-(``signoff sim`` runs of ``benches/cap.sp`` at ``tt``, ``doc/cap_bench.rst`` section 4), and
-the expected sigmas follow its section 5.
+(``signoff sim`` runs of ``benches/cap.sp``, ``doc/cap_bench.rst`` section 4), the sigmas at
+``tt`` and the systematic error over the 14 corners, and the expected sigmas follow its
+section 5.
